@@ -1,0 +1,219 @@
+# ngspice runs written and read by the command benches
+
+set runs_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $runs_root scripts measure.tcl]
+source [file join $runs_root benches schedule.tcl]
+source [file join $runs_root benches stimulus.tcl]
+
+namespace eval runs {
+    variable root $::runs_root
+}
+
+proc runs::dir {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "runs: $name is not set"
+        }
+    }
+    return $env(SIGNOFF_DIR)
+}
+
+# The logic netlist names its Icarus image under $ROOT, which signoff fills in
+# for plain decks only, so command decks get a filled-in copy.
+proc runs::logic_netlist {} {
+    variable root
+    set source [file join $root spice kadwell_logic.spice]
+    set handle [open $source r]
+    set text [string map [list {$ROOT} $root] [read $handle]]
+    close $handle
+    set target [file join [runs::dir] kadwell_logic.spice]
+    set handle [open $target w]
+    puts -nonewline $handle $text
+    close $handle
+    return $target
+}
+
+# A deck in the run folder: kit header, listed cells, the given netlists, body
+proc runs::write_deck {name title includes body} {
+    global env
+    variable root
+    set lines [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    foreach include $includes {
+        if {$include eq "logic"} {
+            lappend lines ".include [runs::logic_netlist]"
+        } else {
+            lappend lines ".include [file join $root $include]"
+        }
+    }
+    lappend lines "" $body ".end"
+    set path [file join [runs::dir] $name.sp]
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    return $path
+}
+
+# Runs a deck in the run folder; any error line or a missing table fails.
+proc runs::ngspice {deck table} {
+    set log [file rootname $deck].log
+    set folder [runs::dir]
+    file delete -force [file join $folder $table]
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "runs: ngspice failed on [file tail $deck]: $message"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            error "runs: [file tail $deck]: $line"
+        }
+    }
+    return [measure::read_table [file join $folder $table]]
+}
+
+# Logic-level inputs of the analog core, as segments held for some cycles.
+# Each segment is a dict of cycles unary binary cal_sel cal_bin trims ped,
+# starting from cycle first. The data moves just after a rising edge, as the
+# logic's registers would move it.
+proc runs::segment_sources {segments first} {
+    set fields {unary d_unary 15 1 binary d_bin 6 1 cal_sel cal_sel 15 1 cal_bin cal_bin 1 0 trims trim 60 1 ped ped_on 1 0}
+    set lines {}
+    foreach {key prefix width indexed} $fields {
+        set events {}
+        set n $first
+        foreach segment $segments {
+            lappend events [list [expr {[schedule::rise $n] + 0.1e-9}] [dict get $segment $key]]
+            incr n [dict get $segment cycles]
+        }
+        lappend lines [bit_sources $events $prefix $width $indexed]
+    }
+    foreach name {comp_en comp_az comp_fire} {
+        lappend lines [static_source $name 0]
+    }
+    return [join $lines "\n"]
+}
+
+# Settled value of a column at the end of every segment: the mean over the
+# 4 ns before the rising edge that moves the next one
+proc runs::segment_levels {table column segments first} {
+    set times [measure::column $table time]
+    set values [measure::column $table $column]
+    set result {}
+    set n $first
+    foreach segment $segments {
+        incr n [dict get $segment cycles]
+        set end [schedule::rise $n]
+        lappend result [measure::window_mean $times $values [expr {$end - 4e-9}] $end]
+    }
+    return $result
+}
+
+proc runs::segments_stop {segments first} {
+    set n $first
+    foreach segment $segments {
+        incr n [dict get $segment cycles]
+    }
+    return [expr {[schedule::rise $n] + 1e-9}]
+}
+
+# Trim code of cell i from the 60-bit trim word
+proc runs::cell_code {trims i} {
+    return [expr {($trims >> (4 * $i)) & 15}]
+}
+
+# The 60 trim nodes of a calibration run as one word at time t
+proc runs::trim_word {table t vdd} {
+    set word 0
+    for {set bit 0} {$bit < 60} {incr bit} {
+        set level [measure::sample [measure::column $table time] [measure::column $table trim$bit] $t]
+        if {$level > 0.9 * $vdd} {
+            set word [expr {$word | (1 << $bit)}]
+        } elseif {$level > 0.1 * $vdd} {
+            error "runs: trim bit $bit sits at $level V at $t"
+        }
+    }
+    return $word
+}
+
+# Calibration on the core with the logic: en at 20 ns, start from 600 ns, and
+# optionally a second start after cal_done. Codes stay at 0.
+proc runs::calibration {name restart stop} {
+    set start {0 0 600n 0 600.2n {vdd}}
+    if {$restart} {
+        lappend start 3100n {vdd} 3100.2n 0 3200n 0 3200.2n {vdd}
+    }
+    set saves {v(cal_done) v(xdut.cal_sel0) v(outn)}
+    set columns {done sel0 vout_n}
+    set lets [list "let done = v(cal_done)" "let sel0 = v(xdut.cal_sel0)" "let vout_n = v(outn)"]
+    for {set bit 0} {$bit < 60} {incr bit} {
+        lappend saves v(xdut.trim$bit)
+        lappend columns trim$bit
+        lappend lets "let trim$bit = v(xdut.trim$bit)"
+    }
+    set codes {}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend codes [static_source code$bit 0]
+    }
+    set body [join [list \
+        ".include [file join $runs::root benches pins.spice]" \
+        "vstart start_source 0 pwl($start)" \
+        "rstart start_source start 50" \
+        {*}$codes \
+        "xdut vdd vss clk en start code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 iref outp outn cal_done kadwell_core" \
+        "xnext_p outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1" \
+        "xnext_n outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1" \
+        ".control" \
+        "set num_threads=1" \
+        "save [join $saves { }]" \
+        "tran 0.1n [format %.6gn [expr {$stop * 1e9}]] 0 0.1n" \
+        {*}$lets \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $name.txt [join $columns { }]" \
+        ".endc"] "\n"]
+    set deck [runs::write_deck $name "Kadwell calibration run" {logic spice/kadwell_analog.spice spice/kadwell_core.spice} $body]
+    return [runs::ngspice $deck $name.txt]
+}
+
+# The analog core alone, driven through segments from cycle 0
+proc runs::levels {name segments} {
+    set stop [runs::segments_stop $segments 0]
+    set body [join [list \
+        ".include [file join $runs::root benches pins.spice]" \
+        [runs::segment_sources $segments 0] \
+        ".include [file join $runs::root benches analog_dut.spice]" \
+        ".control" \
+        "set num_threads=1" \
+        "save v(outp) v(outn) v(xdut.cal_a) v(xdut.cal_b)" \
+        "tran 0.1n [format %.6gn [expr {$stop * 1e9}]] 0 0.1n" \
+        "let vdiff = v(outp) - v(outn)" \
+        "let vsense = v(xdut.cal_b) - v(xdut.cal_a)" \
+        "let vout_n = v(outn)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $name.txt vdiff vsense vout_n" \
+        ".endc"] "\n"]
+    set deck [runs::write_deck $name "Kadwell analog core, static inputs in segments" {spice/kadwell_analog.spice} $body]
+    return [runs::ngspice $deck $name.txt]
+}
+
+# Both runs start with every cell on outn, trims at 0 and pedestals off until
+# 550 ns. Equal outn there shows that both drew the same mismatch.
+proc runs::seed_check {calibration levels} {
+    set at 550e-9
+    set first [measure::sample [measure::column $calibration time] [measure::column $calibration vout_n] $at]
+    set second [measure::sample [measure::column $levels time] [measure::column $levels vout_n] $at]
+    set difference [expr {abs($first - $second)}]
+    puts "seed_check_uv = [format %.2f [expr {$difference * 1e6}]]"
+    if {$difference > 20e-6} {
+        error "runs: the two runs drew different mismatch (outn differs by $difference V)"
+    }
+}
+
+# The idle state before calibration, as a first segment lasting to 550 ns
+proc runs::idle_segment {} {
+    return [dict create cycles [schedule::next_rise 560e-9] unary 0 binary 0 cal_sel 0 cal_bin 0 trims 0 ped 0]
+}

@@ -1,0 +1,19 @@
+* Kadwell settling: full-scale steps and the mid-scale carry on the analog core
+
+.include $ROOT/spice/kadwell_analog.spice
+.include $ROOT/benches/settle_stimulus.spice
+
+.include $ROOT/benches/pins.spice
+
+.include $ROOT/benches/analog_dut.spice
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 0.02n 1440n 900n 0.02n
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt vdiff
+.endc
+.end

@@ -1,0 +1,73 @@
+#!/usr/bin/env tclsh
+# Figures of the whole bench from whole.txt in the run folder
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+source [file join $root benches schedule.tcl]
+
+set table [measure::read_table [file join $env(SIGNOFF_DIR) whole.txt]]
+set times [measure::column $table time]
+set vdiff [measure::column $table vdiff]
+set vsum [measure::column $table vsum]
+set done [measure::column $table done]
+set vdd $env(SIGNOFF_VDD)
+set period $schedule::period
+
+# Calibration end
+set done_at ""
+foreach t $times v $done {
+    if {$v > $vdd / 2} {
+        set done_at $t
+        break
+    }
+}
+if {$done_at eq ""} {
+    puts stderr "whole: cal_done never rose"
+    exit 1
+}
+set start_edge [schedule::next_rise $schedule::start_time]
+set done_edge [expr {round(($done_at - $schedule::first_rise) / $period)}]
+puts "cal_done_cycles = [expr {$done_edge - $start_edge}]"
+
+# Settled level of each code: mean over the last 4 ns before the next code arrives
+set events [lrange [schedule::whole_codes] end-[expr {[llength $schedule::codes] - 1}] end]
+set levels {}
+set i 0
+foreach event $events {
+    lassign $event t code
+    set begin [schedule::switch_time $t]
+    set end [expr {$begin + $schedule::code_cycles * $period}]
+    set level [measure::window_mean $times $vdiff [expr {$end - 4.5e-9}] [expr {$end - 0.5e-9}]]
+    if {[dict exists $levels $code]} {
+        puts stderr "whole: code $code appears twice"
+        exit 1
+    }
+    dict set levels $code $level
+    incr i
+}
+set lsb [measure::endpoint_lsb $levels]
+set errors [measure::convert_errors $levels]
+puts "convert_error_lsb = [format %.4f [expr {abs([measure::worst [dict values $errors]])}]]"
+
+# Total output current: one sample a cycle, just before the drivers move,
+# from the cal_done edge to the end. vsum moves R I_LSB a unit cell LSB,
+# half the differential LSB.
+set first [expr {$done_edge}]
+set last [expr {[schedule::next_rise [lindex $times end]] - 2}]
+set sums {}
+for {set n $first} {$n <= $last} {incr n} {
+    lappend sums [measure::sample $times $vsum [expr {[schedule::fall $n] - 0.5e-9}]]
+}
+puts "output_sum_lsb = [format %.4f [expr {[measure::spread $sums] / abs($lsb / 2)}]]"
+
+# Output movement before calibration, after the bias has settled
+set window_begin 400e-9
+set window_end [schedule::fall $start_edge]
+set before {}
+foreach t $times v $vdiff {
+    if {$t >= $window_begin && $t <= $window_end} {
+        lappend before $v
+    }
+}
+puts "precal_swing_lsb = [format %.4f [expr {[measure::spread $before] / abs($lsb)}]]"
+puts "fullscale_v = [format %.4f [expr {$lsb * 1023}]]"

@@ -1,0 +1,244 @@
+# Static and dynamic figures of the DAC from ngspice tables
+
+namespace eval measure {
+    namespace export *
+}
+
+# Table reading
+
+# An ngspice wrdata file written with wr_singlescale and wr_vecnames: one
+# header line of names, then rows of numbers. Lines starting with # are
+# comments. Anything else is an error.
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no table $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set lines {}
+    foreach line [split [string trim $text] "\n"] {
+        if {![string match "#*" [string trimleft $line]]} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] < 3} {
+        error "measure: $path holds no data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "measure: $path has no header line"
+        }
+    }
+    set width [llength $names]
+    foreach name $names {
+        dict set table $name {}
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "measure: $path line $row has [llength $fields] fields, expected $width"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} {
+                error "measure: $path line $row: '$value' is not a number"
+            }
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: table has no column $name"
+    }
+    return [dict get $table $name]
+}
+
+# Waveform access
+
+# Linear interpolation of values at time t; times must rise.
+proc measure::sample {times values t} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "measure: waveform needs matching times and values"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "measure: time $t lies outside the waveform"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Mean over [t0, t1] by the trapezoid rule on a fine grid of the samples.
+proc measure::window_mean {times values t0 t1} {
+    if {$t1 <= $t0} {
+        error "measure: empty window $t0 to $t1"
+    }
+    return [expr {[measure::area $times $values $t0 $t1 0.0 0] / ($t1 - $t0)}]
+}
+
+# Integral of (v - offset), or of |v - offset| when absolute is set, over [t0, t1].
+proc measure::area {times values t0 t1 offset absolute} {
+    set points [list [list $t0 [measure::sample $times $values $t0]]]
+    foreach t $times v $values {
+        if {$t > $t0 && $t < $t1} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $t1 [measure::sample $times $values $t1]]
+
+    set sum 0.0
+    set previous [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        lassign $previous ta va
+        lassign $point tb vb
+        set ya [expr {$va - $offset}]
+        set yb [expr {$vb - $offset}]
+        set dt [expr {$tb - $ta}]
+        if {!$absolute || ($ya >= 0 && $yb >= 0) || ($ya <= 0 && $yb <= 0)} {
+            set piece [expr {0.5 * ($ya + $yb) * $dt}]
+            if {$absolute} {
+                set piece [expr {abs($piece)}]
+            }
+        } else {
+            # Sign change inside the step: split at the zero crossing
+            set tz [expr {$dt * abs($ya) / (abs($ya) + abs($yb))}]
+            set piece [expr {0.5 * abs($ya) * $tz + 0.5 * abs($yb) * ($dt - $tz)}]
+        }
+        set sum [expr {$sum + $piece}]
+        set previous $point
+    }
+    return $sum
+}
+
+# Static figures
+
+# Values at codes: a dict code -> output. The LSB is the end-point LSB.
+proc measure::endpoint_lsb {levels} {
+    foreach code {0 1023} {
+        if {![dict exists $levels $code]} {
+            error "measure: code $code is missing"
+        }
+    }
+    set lsb [expr {([dict get $levels 1023] - [dict get $levels 0]) / 1023.0}]
+    if {$lsb == 0} {
+        error "measure: end points are equal"
+    }
+    return $lsb
+}
+
+# DNL at MSB transition k: the step from 64k-1 to 64k in LSB, minus one.
+proc measure::dnl_msb {levels} {
+    set lsb [measure::endpoint_lsb $levels]
+    set result {}
+    for {set k 1} {$k <= 15} {incr k} {
+        set upper [expr {64 * $k}]
+        set lower [expr {$upper - 1}]
+        foreach code [list $lower $upper] {
+            if {![dict exists $levels $code]} {
+                error "measure: code $code is missing"
+            }
+        }
+        set step [expr {[dict get $levels $upper] - [dict get $levels $lower]}]
+        lappend result [expr {$step / $lsb - 1.0}]
+    }
+    return $result
+}
+
+# Deviation from the end-point line, in LSB, for every code given.
+proc measure::convert_errors {levels} {
+    set lsb [measure::endpoint_lsb $levels]
+    set zero [dict get $levels 0]
+    set result {}
+    foreach code [lsort -integer [dict keys $levels]] {
+        set ideal [expr {$zero + $code * $lsb}]
+        dict set result $code [expr {([dict get $levels $code] - $ideal) / $lsb}]
+    }
+    return $result
+}
+
+# The entry of largest magnitude, with its sign.
+proc measure::worst {numbers} {
+    if {[llength $numbers] == 0} {
+        error "measure: nothing to pick a worst from"
+    }
+    set worst [lindex $numbers 0]
+    foreach value $numbers {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+proc measure::spread {numbers} {
+    if {[llength $numbers] == 0} {
+        error "measure: nothing to take a spread of"
+    }
+    set sorted [lsort -real $numbers]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# Dynamic figures
+
+# Time from t_start until the waveform stays within band of final, up to t_end.
+# A waveform still outside the band at t_end has not settled, which is an error.
+proc measure::settle_time {times values t_start t_end final band} {
+    if {$band <= 0} {
+        error "measure: settling band must be positive"
+    }
+    if {abs([measure::sample $times $values $t_end] - $final) > $band} {
+        error "measure: not settled by $t_end"
+    }
+    set last_out $t_start
+    set previous_t $t_start
+    set previous_v [measure::sample $times $values $t_start]
+    foreach t $times v $values {
+        if {$t <= $t_start} {
+            continue
+        }
+        if {$t > $t_end} {
+            break
+        }
+        if {abs($v - $final) > $band} {
+            set last_out $t
+        } elseif {abs($previous_v - $final) > $band} {
+            # Crossing into the band between samples
+            set edge [expr {$previous_v > $final ? $final + $band : $final - $band}]
+            set last_out [expr {$previous_t + ($t - $previous_t) * ($edge - $previous_v) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return [expr {$last_out - $t_start}]
+}
+
+# Glitch impulse: area of |v - final| over the window.
+proc measure::glitch_area {times values t0 t1 final} {
+    return [measure::area $times $values $t0 $t1 $final 1]
+}
+
+package provide measure 1.0

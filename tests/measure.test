@@ -1,0 +1,184 @@
+# Tests of scripts/measure.tcl on synthetic waveforms with known answers
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+set cases [file join $here cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Ramp with a chosen step error at some MSB transitions, in LSB; the errors add
+# to zero, so the end-point LSB equals the ramp's and the DNL equals them exactly.
+proc ramp {errors {lsb 1e-3} {offset 0.2}} {
+    set levels {}
+    foreach code [list 0 1023 {*}[msb_codes]] {
+        set value [expr {$offset + $code * $lsb}]
+        dict for {k error} $errors {
+            if {$code >= 64 * $k} {
+                set value [expr {$value + $error * $lsb}]
+            }
+        }
+        dict set levels $code $value
+    }
+    return $levels
+}
+
+proc msb_codes {} {
+    set codes {}
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend codes [expr {64 * $k - 1}] [expr {64 * $k}]
+    }
+    return $codes
+}
+
+# Tables
+
+test table-read "a well-formed table reads by column" -body {
+    set table [measure::read_table [file join $cases step_rise.txt]]
+    list [llength [measure::column $table time]] [lindex [measure::column $table vdiff] end]
+} -result {301 1.000000000e+00}
+
+foreach name {garbled short_row no_header empty} {
+    test table-$name "a $name table is refused" -body {
+        measure::read_table [file join $cases $name.txt]
+    } -returnCodes error -match glob -result "measure: *"
+}
+
+test table-missing-file "a missing table is refused" -body {
+    measure::read_table [file join $cases no_such_table.txt]
+} -returnCodes error -result "measure: no table [file join $cases no_such_table.txt]"
+
+test table-missing-column "a missing column is refused" -body {
+    measure::column [measure::read_table [file join $cases glitch.txt]] vsum
+} -returnCodes error -result "measure: table has no column vsum"
+
+test sample-outside "sampling outside the waveform is refused" -body {
+    measure::sample {0 1 2} {0 1 2} 2.5
+} -returnCodes error -match glob -result "*outside*"
+
+test sample-between "sampling interpolates" -body {
+    measure::sample {0 1 2} {0 10 30} 1.5
+} -result 20.0
+
+# DNL
+
+test dnl-known "DNL at each MSB transition matches the planted step errors" -body {
+    set dnl [measure::dnl_msb [ramp {2 0.12 5 0.30 11 -0.42}]]
+    list [near [lindex $dnl 1] 0.12 1e-9] [near [lindex $dnl 4] 0.30 1e-9] \
+        [near [lindex $dnl 10] -0.42 1e-9] [near [lindex $dnl 0] 0.0 1e-9] [llength $dnl]
+} -result {1 1 1 1 15}
+
+test dnl-worst-negative "the worst keeps a larger negative over a smaller positive" -body {
+    near [measure::worst [measure::dnl_msb [ramp {5 0.30 11 -0.42 2 0.12}]]] -0.42 1e-9
+} -result 1
+
+test dnl-worst-positive "the worst keeps a larger positive over a smaller negative" -body {
+    near [measure::worst [measure::dnl_msb [ramp {5 -0.30 11 0.42 2 -0.12}]]] 0.42 1e-9
+} -result 1
+
+test dnl-worst-order "the worst does not depend on which transition comes first" -body {
+    near [measure::worst [measure::dnl_msb [ramp {3 0.42 12 -0.30 7 -0.12}]]] 0.42 1e-9
+} -result 1
+
+test dnl-reversed "a falling output gives the same DNL" -body {
+    set falling {}
+    dict for {code value} [ramp {5 0.30 11 -0.42 2 0.12}] {
+        dict set falling $code [expr {-$value}]
+    }
+    near [lindex [measure::dnl_msb $falling] 10] -0.42 1e-9
+} -result 1
+
+test dnl-unequal-endpoints "a gain error shows as an end-point LSB, not as DNL" -body {
+    set dnl [measure::dnl_msb [ramp {4 0.5} 2e-3 -0.1]]
+    list [near [lindex $dnl 3] [expr {1.5 / (1 + 0.5 / 1023.0) - 1}] 1e-9] \
+        [near [lindex $dnl 0] [expr {1 / (1 + 0.5 / 1023.0) - 1}] 1e-9]
+} -result {1 1}
+
+test dnl-missing-code "a missing transition code is refused" -body {
+    measure::dnl_msb [dict remove [ramp {}] 320]
+} -returnCodes error -result "measure: code 320 is missing"
+
+test dnl-missing-endpoint "a missing end point is refused" -body {
+    measure::dnl_msb [dict remove [ramp {}] 1023]
+} -returnCodes error -result "measure: code 1023 is missing"
+
+test dnl-flat "equal end points are refused" -body {
+    measure::dnl_msb [dict create 0 0.5 1023 0.5]
+} -returnCodes error -result "measure: end points are equal"
+
+# Conversion error
+
+test convert-known "conversion errors match the planted deviations" -body {
+    set levels [dict create 0 0.0 1023 1.023 100 0.1003 511 [expr {0.511 - 0.0007}] 512 0.512]
+    set errors [measure::convert_errors $levels]
+    list [near [dict get $errors 100] 0.3 1e-9] [near [dict get $errors 511] -0.7 1e-9] \
+        [near [measure::worst [dict values $errors]] -0.7 1e-9]
+} -result {1 1 1}
+
+test convert-sign "a positive deviation stays positive" -body {
+    set errors [measure::convert_errors [dict create 1023 2.046 0 0.0 300 [expr {0.6 + 0.0018}]]]
+    near [dict get $errors 300] 0.9 1e-9
+} -result 1
+
+# Settling
+
+set rise [measure::read_table [file join $cases step_rise.txt]]
+set fall [measure::read_table [file join $cases step_fall.txt]]
+
+test settle-rise "a rising exponential settles in tau ln(1/band)" -body {
+    set time [measure::settle_time [measure::column $rise time] [measure::column $rise vdiff] 2e-9 30e-9 1.0 0.01]
+    near $time [expr {1e-9 * log(100.0)}] 0.02e-9
+} -result 1
+
+test settle-fall "a falling exponential settles in the same time" -body {
+    set time [measure::settle_time [measure::column $fall time] [measure::column $fall vdiff] 2e-9 30e-9 0.0 0.01]
+    near $time [expr {1e-9 * log(100.0)}] 0.02e-9
+} -result 1
+
+test settle-start "settling is counted from the given start" -body {
+    set time [measure::settle_time [measure::column $rise time] [measure::column $rise vdiff] 1e-9 30e-9 1.0 0.01]
+    near $time [expr {1e-9 + 1e-9 * log(100.0)}] 0.02e-9
+} -result 1
+
+test settle-band "a band twice as wide settles ln 2 tau sooner" -body {
+    set time [measure::settle_time [measure::column $rise time] [measure::column $rise vdiff] 2e-9 30e-9 1.0 0.02]
+    near $time [expr {1e-9 * log(50.0)}] 0.02e-9
+} -result 1
+
+test settle-not "a waveform outside the band at the end is refused" -body {
+    measure::settle_time [measure::column $rise time] [measure::column $rise vdiff] 2e-9 5e-9 1.0 0.01
+} -returnCodes error -match glob -result "measure: not settled*"
+
+# Glitch
+
+set glitch [measure::read_table [file join $cases glitch.txt]]
+
+test glitch-area "both lobes count by magnitude" -body {
+    set area [measure::glitch_area [measure::column $glitch time] [measure::column $glitch vdiff] 0 20e-9 0.5]
+    near $area [expr {0.5 * 2e-9 * 0.1 + 0.5 * 4e-9 * 0.04}] 1e-13
+} -result 1
+
+test glitch-window "a window holding one lobe sees only it" -body {
+    set area [measure::glitch_area [measure::column $glitch time] [measure::column $glitch vdiff] 13e-9 20e-9 0.5]
+    near $area [expr {0.5 * 4e-9 * 0.04}] 1e-13
+} -result 1
+
+test glitch-crossing "a lobe that crosses the final value is split at the crossing" -body {
+    measure::glitch_area {0 1 2} {1 -1 -1} 0 2 0
+} -result 1.5
+
+# Spread and worst
+
+test spread-order "spread is the same in both orders" -body {
+    list [measure::spread {0.2 -0.3 0.9}] [measure::spread {0.9 0.2 -0.3}]
+} -result {1.2 1.2}
+
+test worst-empty "an empty list has no worst" -body {
+    measure::worst {}
+} -returnCodes error -match glob -result "measure: *"
+
+cleanupTests
