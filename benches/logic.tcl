@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Logic testbench in Icarus Verilog, run from the project root
 
-set build build/logic
+set build [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/logic"}]
 set image $build/kadwell_logic_tb
 set log $build/kadwell_logic_tb.log
 file mkdir $build

@@ -168,7 +168,7 @@ proc runs::calibration {name restart stop} {
         ".control" \
         "set num_threads=1" \
         "save [join $saves { }]" \
-        "tran 0.1n [format %.6gn [expr {$stop * 1e9}]] 0 0.1n" \
+        "tran 0.5n [format %.6gn [expr {$stop * 1e9}]]" \
         {*}$lets \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -187,14 +187,15 @@ proc runs::levels {name segments} {
         ".include [file join $runs::root benches analog_dut.spice]" \
         ".control" \
         "set num_threads=1" \
-        "save v(outp) v(outn) v(xdut.cal_a) v(xdut.cal_b)" \
-        "tran 0.1n [format %.6gn [expr {$stop * 1e9}]] 0 0.1n" \
+        "save v(outp) v(outn) v(xdut.cal_a) v(xdut.cal_b) i(vsupply)" \
+        "tran 0.5n [format %.6gn [expr {$stop * 1e9}]]" \
         "let vdiff = v(outp) - v(outn)" \
         "let vsense = v(xdut.cal_b) - v(xdut.cal_a)" \
         "let vout_n = v(outn)" \
+        "let isupply = -i(vsupply)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata $name.txt vdiff vsense vout_n" \
+        "wrdata $name.txt vdiff vsense vout_n isupply" \
         ".endc"] "\n"]
     set deck [runs::write_deck $name "Kadwell analog core, static inputs in segments" {spice/kadwell_analog.spice} $body]
     return [runs::ngspice $deck $name.txt]

@@ -10,7 +10,7 @@
 .control
 set num_threads=1
 save v(outp)
-tran 0.1n 3000n 0 0.5n
+tran 0.5n 3000n
 let vout = v(outp)
 set wr_singlescale
 set wr_vecnames

@@ -58,9 +58,12 @@ for {set k 0} {$k < 6} {incr k} {
 }
 
 puts ""
+# Every drain of a dummy sits on cal_b with its source on vdd, so three off
+# cells give nine drains. A switch with drain and source on one node stalls
+# the simulator's Newton steps.
 puts "* Off switches that give cal_b the drain load of cal_a's 15 cal switches"
-for {set j 0} {$j < 9} {incr j} {
-    puts "xsteer_dummy$j vdd vdd vdd vdd vdd vdd vdd cal_b steer"
+for {set j 0} {$j < 3} {incr j} {
+    puts "xsteer_dummy$j vdd vdd vdd vdd vdd cal_b cal_b cal_b steer"
 }
 
 puts ""

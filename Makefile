@@ -1,0 +1,55 @@
+# Kadwell build: netlists, logic image, generated bench files, tests, sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := unit_array binary_array trim_dac steer latch_driver clk_buf bias_gen \
+         comp_preamp comp_latch sense_pair out_load
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists logic generated check-generated test signoff clean
+
+all: netlists logic check-generated
+
+# Leaf netlists from the xschem sheets
+netlists: $(NETLISTS)
+
+build/spice/%.spice: xschem/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/spice $<
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# Icarus image that d_cosim loads
+logic: build/logic/kadwell_cosim
+
+build/logic/kadwell_cosim: rtl/kadwell_cosim.sv rtl/kadwell_logic.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+# Generated netlist and stimuli, committed beside their generators
+generated:
+	cd spice && tclsh make_analog.tcl > kadwell_analog.spice
+	cd benches && for bench in whole settle startup; do \
+		tclsh make_stimulus.tcl $$bench > $${bench}_stimulus.spice || exit 1; done
+	cd tests/cases && tclsh make_cases.tcl
+
+check-generated:
+	@mkdir -p build/generated
+	cd spice && tclsh make_analog.tcl > ../build/generated/kadwell_analog.spice
+	cmp build/generated/kadwell_analog.spice spice/kadwell_analog.spice
+	cd benches && for bench in whole settle startup; do \
+		tclsh make_stimulus.tcl $$bench > ../build/generated/$${bench}_stimulus.spice || exit 1; \
+		cmp ../build/generated/$${bench}_stimulus.spice $${bench}_stimulus.spice || exit 1; done
+
+# Measurement code tests; the last line is "N passed, N failed"
+test:
+	tclsh tests/all.tcl
+
+# Every sign-off configuration, whole
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+#!/usr/bin/env tclsh
+# Supply power while converting the near-full-scale 2.1 MHz sine: the analog
+# core on transistors over one sine period, plus the logic from OpenSTA
+
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
+
+set vdd $env(SIGNOFF_VDD)
+
+# One period of the 8192-point coherent sine in bin 173 at -0.5 dBFS
+set amplitude [expr {0.5 * 1023 * pow(10, -0.5 / 20)}]
+set pi [expr {acos(-1)}]
+set samples [expr {int(ceil(8192 / 173.0))}]
+
+# Every trim at the nominal code, pedestals on, comparator off
+set nominal 0
+for {set i 0} {$i < 15} {incr i} {
+    set nominal [expr {$nominal | (7 << (4 * $i))}]
+}
+set segments [list [runs::idle_segment]]
+set warm [dict create cycles 4 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $nominal ped 1]
+lappend segments $warm
+for {set n 0} {$n < $samples} {incr n} {
+    set code [expr {round(511.5 + $amplitude * sin(2 * $pi * 173 * $n / 8192.0))}]
+    set code [expr {min(1023, max(0, $code))}]
+    lappend segments [dict replace $warm cycles 1 unary [expr {(1 << ($code >> 6)) - 1}] binary [expr {$code & 63}]]
+}
+set run [runs::levels power_sine $segments]
+
+set first [expr {[dict get [lindex $segments 0] cycles] + [dict get $warm cycles]}]
+set begin [schedule::rise $first]
+set end [schedule::rise [expr {$first + $samples}]]
+set current [measure::window_mean [measure::column $run time] [measure::column $run isupply] $begin $end]
+set analog [expr {$current * $vdd * 1e3}]
+
+# Logic netlist power at the typical Liberty corner
+if {[catch {exec tclsh [file join $runs::root benches logic_power.tcl] [file join [runs::dir] logic_power] 2>@1} output]} {
+    puts stderr $output
+    exit 1
+}
+if {![regexp -line {^logic_power_mw = ([0-9.eE+-]+)$} $output -> logic]} {
+    puts stderr "power: no logic power in: $output"
+    exit 1
+}
+
+puts "analog_power_mw = [format %.4f $analog]"
+puts "logic_power_mw = [format %.4f $logic]"
+puts "power_mw = [format %.4f [expr {$analog + $logic}]]"
