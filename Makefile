@@ -30,13 +30,17 @@ build/logic/kadwell_cosim: rtl/kadwell_cosim.sv rtl/kadwell_logic.sv
 
 # Generated netlist and stimuli, committed beside their generators
 generated:
+	cd xschem && tclsh make_cells.tcl
 	cd spice && tclsh make_analog.tcl > kadwell_analog.spice
 	cd benches && for bench in whole settle startup; do \
 		tclsh make_stimulus.tcl $$bench > $${bench}_stimulus.spice || exit 1; done
 	cd tests/cases && tclsh make_cases.tcl
 
 check-generated:
-	@mkdir -p build/generated
+	@mkdir -p build/generated/xschem
+	cp xschem/make_cells.tcl build/generated/xschem/
+	cd build/generated/xschem && tclsh make_cells.tcl
+	for sheet in xschem/*.sch; do cmp build/generated/$$sheet $$sheet || exit 1; done
 	cd spice && tclsh make_analog.tcl > ../build/generated/kadwell_analog.spice
 	cmp build/generated/kadwell_analog.spice spice/kadwell_analog.spice
 	cd benches && for bench in whole settle startup; do \
