@@ -51,9 +51,11 @@ check-generated:
 test:
 	tclsh tests/all.tcl
 
-# Every sign-off configuration, whole
+# Every sign-off configuration, whole, with its run time
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do \
+		begin=$$(date +%s); signoff run $$config || status=1; \
+		echo "$$config took $$(( $$(date +%s) - begin )) s"; done; exit $$status
 
 clean:
 	rm -rf build

@@ -19,17 +19,19 @@ for {set i 0} {$i < 15} {incr i} {
     set mid [expr {$mid | (8 << (4 * $i))}]
 }
 
-# The 32 codes at the end points and on both sides of each MSB transition
-set codes {0 1023}
+# The 32 codes at the end points and on both sides of each MSB transition, in
+# rising order so that no step is larger than 64 LSB
+set codes {0}
 for {set k 1} {$k <= 15} {incr k} {
     lappend codes [expr {64 * $k - 1}] [expr {64 * $k}]
 }
+lappend codes 1023
 
 set segments [list [runs::idle_segment]]
 foreach word [list $trims $mid] {
     lappend segments [dict create cycles 4 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped 1]
     foreach code $codes {
-        lappend segments [dict create cycles 3 unary [expr {(1 << ($code >> 6)) - 1}] \
+        lappend segments [dict create cycles 2 unary [expr {(1 << ($code >> 6)) - 1}] \
             binary [expr {$code & 63}] cal_sel 0 cal_bin 0 trims $word ped 1]
     }
 }
