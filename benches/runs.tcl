@@ -59,7 +59,10 @@ proc runs::ngspice {deck table} {
     set log [file rootname $deck].log
     set folder [runs::dir]
     file delete -force [file join $folder $table]
+    set here [pwd]
+    cd $folder
     set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
     set handle [open $log r]
     set text [read $handle]
     close $handle

@@ -385,44 +385,37 @@ fet pfet_01v8_lvt MCAL {cal gc in vdd} $steer_w $steer_l $note 2
 write_sheet
 
 # latch_driver
-set write_w 2
-set ring_wp 0.42
-set ring_lp 0.35
-set keep_w 0.42
+set out_wn 2
+set out_wp 0.42
+set out_lp 0.5
+set slave_w 0.84
 
 grid_sheet latch_driver "Falling edge latched switch driver" \
     iopin vdd iopin vss ipin ckp ipin ckn ipin d ipin cal opin gp opin gn opin gc
+set small "minimum size, 5 ns to settle"
 
-# master, transparent while ckp is high
-# While ckp is low the master keeps d and cal on gate charge alone. This is safe
-# because both inputs are steady then and the closed pass gate leaks toward them.
+# The master and slave hold their bits on gate charge for half a cycle. Both
+# inputs are steady while ckp is low, and each closed pass gate leaks toward
+# the level it holds, so no feedback is needed.
 foreach bit {d cal} {
     set tag [string toupper $bit]
-    gate_pass T$tag $bit ${bit}_m ckp ckn "minimum size, 5 ns to settle"
-    inverter I$tag ${bit}_m ${bit}_mb 0.42 0.42 "minimum size, complement for the write select"
+
+    # master, transparent while ckp is high
+    gate_pass TM$tag $bit ${bit}_m ckp ckn $small
+    inverter IM$tag ${bit}_m ${bit}_mb 0.42 0.84 "drives the slave pass gate"
+
+    # slave, transparent while ckp is low
+    gate_pass TS$tag ${bit}_mb ${bit}_s ckn ckp \
+        "$slave_w to charge the output gate inputs quickly" $slave_w $slave_w
+    inverter IS$tag ${bit}_s ${bit}_t 0.42 1.26 \
+        "wide pull-up, so the falling output follows the rising one closely"
 }
 
-# write, pulls one output low while ckp is low
-set note "$write_w wide so the three high stack beats the output pull-up"
-fet nfet_01v8 MWP {gp ckn gp_w vss} $write_w 0.15 "$note; clock on top keeps gp off the shared select nodes"
-fet nfet_01v8 MWN {gn ckn gn_w vss} $write_w 0.15 "$note; clock on top keeps gn off the shared select nodes"
-fet nfet_01v8 MWC {gc ckn gc_w vss} $write_w 0.15 "$note; clock on top keeps gc off its select node"
-fet nfet_01v8 MSP {gp_w d_m steer vss} $write_w 0.15 $note
-fet nfet_01v8 MSN {gn_w d_mb steer vss} $write_w 0.15 $note
-fet nfet_01v8 MSS {steer cal_mb vss vss} $write_w 0.15 "$note, shared by gp and gn"
-fet nfet_01v8 MSC {gc_w cal_m vss vss} $write_w 0.15 $note
-
-# output latch, exactly one of gp gn gc low
-set pull "weak long pull-up, starts once the new output is low, so the gates cross low"
-set keep "minimum size, holds the low output while ckp is high"
-nand GC gp gn gc $keep_w $ring_wp $pull $ring_lp
-fet pfet_01v8 MUPN {gp gn vdd vdd} $ring_wp $ring_lp $pull
-fet pfet_01v8 MUPC {gp gc vdd vdd} $ring_wp $ring_lp $pull
-fet pfet_01v8 MUNP {gn gp vdd vdd} $ring_wp $ring_lp $pull
-fet pfet_01v8 MUNC {gn gc vdd vdd} $ring_wp $ring_lp $pull
-fet nfet_01v8 MKP {gp gn keep vss} $keep_w 0.15 $keep
-fet nfet_01v8 MKN {gn gp keep vss} $keep_w 0.15 $keep
-fet nfet_01v8 MKC {keep gc vss vss} $keep_w 0.15 "$keep, shared by gp and gn"
+# d_s and cal_s are the complements, d_t and cal_t the sampled bits
+set slow "strong pull-down, weak long pull-up, so the gates cross low"
+nand GP d_t cal_s gp $out_wn $out_wp $slow $out_lp
+nand GN d_s cal_s gn $out_wn $out_wp $slow $out_lp
+inverter GC cal_t gc $out_wn $out_wp $slow $out_lp
 write_sheet
 
 # clk_buf
