@@ -328,40 +328,107 @@ write_sheet
 set sink {0.84 4}
 set footer_w_per_unit 0.125
 set footer_l 0.15
-set replica_units 16
+set replica_units 32
 set cascode_diode {1.68 2.8}
 set cascode_diode_units 2
 set pull_up {0.42 0.15}
+set follower {20 0.15}
+set follower_sink {0.35 8.5}
+set sink_switch {0.42 0.5}
+set vbp_follower_units 24
+set vbc_follower_units 16
+set vbc_bypass {10 10}
+set vbc_bypass_units 12
+set x_cap 42
+set y_cap 22
+set ramp_l 5
 
-# tag, drain, units of 0.625 uA at the reference, reason
-set bias_branches {
-    D iref 32 "reference diode, 20 uA"
-    R vbp  25 "25/32 of reference, 16 LSB"
-    C vbc  32 "20 uA, slews vbc at start-up"
+proc sink_resistor_at {x y name nets units note} {
+    global kit follower_sink
+    lassign $follower_sink W L
+    add "C {$kit/res_xhigh_po.sym} $x $y 0 0 {name=$name W=$W L=$L model=res_xhigh_po spiceprefix=X mult=$units}"
+    pin_labels $x $y res_xhigh_po $nets
+    text [expr {$x + 110}] [expr {$y - 10}] $note
 }
 
-array_sheet bias_gen "Wide-swing cascode bias for the source arrays"
+proc mim_at {x y name nets side note} {
+    global kit
+    add "C {$kit/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=cap_mim_m3_1 W=$side L=$side MF=1 spiceprefix=X}"
+    pin_labels $x $y cap_mim_m3_1 $nets
+    text [expr {$x + 110}] [expr {$y - 10}] $note
+}
+
+# tag, drain, footer gate, units of 0.625 uA at the reference, reason
+set bias_branches {
+    D iref en   32 "reference diode, 20 uA"
+    R x    en_d 50 "25/16 of reference, 32 LSB into the replica"
+    C y    en   32 "20 uA into the cascode diode"
+}
+
+array_sheet bias_gen "Wide-swing cascode bias for the source arrays, buffered"
 side_pins iopin vdd iopin vss ipin en iopin iref opin vbp opin vbc
 
+# reference mirror
 set x -1000
-foreach {tag drain units reason} $bias_branches {
+foreach {tag drain gate units reason} $bias_branches {
     fet_at $x 250 nfet_01v8 MN$tag [list $drain iref f$tag vss] $sink $units $reason
     set footer_w [round2 [expr {$footer_w_per_unit * $units}]]
-    fet_at $x 450 nfet_01v8 MF$tag [list f$tag en vss vss] [list $footer_w $footer_l] 1 \
+    fet_at $x 450 nfet_01v8 MF$tag [list f$tag $gate vss vss] [list $footer_w $footer_l] 1 \
         "footer, width scaled to branch current"
     incr x 900
 }
 
-fet_at -100 -350 pfet_01v8 MPR {xr vbp vdd vdd} $source_unit $replica_units \
-    "replica of 16 source units"
-fet_at -100 -150 pfet_01v8_lvt MCR {vbp vbc xr vdd} $cascode_unit $replica_units \
+# replica loops, x and y sit one follower Vgs above vbp and vbc
+fet_at -100 -350 pfet_01v8 MPR {xr vbp_r vdd vdd} $source_unit $replica_units \
+    "replica of 32 source units"
+fet_at -100 -150 pfet_01v8_lvt MCR {x vbc xr vdd} $cascode_unit $replica_units \
     "replica cascode, copies the array source Vds"
-fet_at 800 -350 pfet_01v8_lvt MPC {vbc vbc vdd vdd} $cascode_diode $cascode_diode_units \
+fet_at 800 -350 pfet_01v8_lvt MPC {y vbc_r vdd vdd} $cascode_diode $cascode_diode_units \
     "14x cascode density, its extra Vgs sets the source Vds"
-fet_at 1700 -350 pfet_01v8 MPUP {vbp en vdd vdd} $pull_up 1 \
+mim_at -100 -600 CX {x vdd} $x_cap \
+    "about 3.5 pF, slows the loop so a kick on vbp barely moves x"
+mim_at 800 -600 CY {y vdd} $y_cap "about 1 pF, dominant pole of the vbc loop"
+
+# followers, A closes the loop and B drives the array at the same current density
+set n 0
+foreach {tag gate out units drain} [list \
+        AP x vbp_r 1 vdd BP x vbp $vbp_follower_units vdd \
+        AC y vbc_r 1 vdd BC y vbc $vbc_follower_units vbc_d] {
+    set y [expr {-350 + 200 * $n}]
+    if {$units == 1} {
+        set note "loop follower, one unit"
+    } else {
+        set note "$units units, low output impedance for kicks from the array"
+    }
+    fet_at 1700 $y nfet_01v8_lvt MF$tag [list $drain $gate $out vss] $follower $units $note
+    sink_resistor_at 2600 $y R$tag [list $out g$tag vss] $units "about 9 uA a unit, no mirror to overshoot at en"
+    fet_at 3500 $y nfet_01v8 MS$tag [list g$tag en vss vss] $sink_switch $units "long, so little leakage while en is low"
+    incr n
+}
+fet_at 1700 450 pfet_01v8 MPBC {vbc_d en_b vdd vdd} {30 0.35} 1 \
+    "cuts the lvt follower leakage while vbc is held low, wide for a low drop"
+fet_at 1700 650 pfet_01v8_lvt MCBC {vdd vbc vdd vdd} $vbc_bypass $vbc_bypass_units \
+    "about 10 pF bypass, halves the vbc kick from the cascode drains"
+
+# en low state, sources off and no static current
+fet_at 4400 -350 pfet_01v8 MPUP {vbp en vdd vdd} $pull_up 1 \
     "holds sources off while en is low"
-fet_at 1700 -150 pfet_01v8 MPUC {vbc en vdd vdd} $pull_up 1 \
-    "holds cascodes off while en is low"
+fet_at 4400 -150 pfet_01v8 MPUX {x en vdd vdd} $pull_up 1 \
+    "vbp starts from off, so no overshoot"
+fet_at 4400 50 pfet_01v8 MPUR {vbc_r en vdd vdd} $pull_up 1 \
+    "keeps the cascode diode off while y is low"
+fet_at 4400 250 nfet_01v8 MPDY {y en_b vss vss} $pull_up 1 \
+    "vbc rises on its strong follower side at start-up"
+fet_at 4400 450 nfet_01v8 MPDC {vbc en_b vss vss} $pull_up 1 \
+    "holds vbc low while en is low"
+fet_at 5300 -350 pfet_01v8 MIEN {en_b en vdd vdd} $pull_up 1 "minimum inverter"
+fet_at 5300 -150 nfet_01v8 MNEN {en_b en vss vss} $pull_up 1 "minimum inverter"
+
+# MNR waits until iref has come down from the pin clamp, or x would be pulled below its final value
+fet_at 5300 50 pfet_01v8 MPRAMP [list en_d en_b vdd vdd] [list 0.42 $ramp_l] 1 \
+    "long and weak, en_d ramps over about 30 ns"
+fet_at 5300 250 nfet_01v8 MNRAMP {en_d en_b vss vss} $pull_up 1 "drops en_d at once"
+fet_at 5300 450 nfet_01v8 MCRAMP {vss en_d vss vss} {2 2} 1 "ramp capacitance"
 write_sheet
 
 # out_load

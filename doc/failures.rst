@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each note gives what failed, the cause and the fix. Figures name the run that
+made them.
+
+Whole circuit at tt: conversion error, output sum and pre-calibration swing
+---------------------------------------------------------------------------
+
+The first whole-circuit run at tt (``signoff sim signoff/kadwell.toml whole
+--corner tt``, schematic) calibrated in exactly 240 cycles but gave a
+conversion error of 2.59 LSB, an output-sum variation of 15.2 LSB and a
+pre-calibration swing of 139 LSB. The total output current overshot by about
+45% after en and settled only near 700 ns, so the calibration, started at
+600 ns, trimmed against a moving bias. After the hand-over the total current
+then crept by about 5 LSB over 450 ns, because the array switching and the
+comparator power-down kicked the large cascode and source bias nets, which
+recovered slowly. The codes of the sequence are applied one after another, so
+the creep showed up as a bow in the conversion error. The fix is in the bias
+generator (see the next entries).
+
+Bench: the kit's pd2nw diode stalled the simulator
+--------------------------------------------------
+
+The benches first modelled the compliance of the 20 uA reference source with
+the kit's sky130_fd_pr__diode_pd2nw_05v5 from the iref pin to vdd. ngspice
+warned that the model's IKR was too small and then needed about 25,000
+iterations for the operating point and 20 to 60 a time point, which made a
+1.4 us run of the core take over 20 minutes. A plain diode model in the bench
+(benches/pins.spice) brought the core back to about three iterations a time
+point. It is a bench element, not part of the IP.
+
+Bench: the tran step capped the time step
+-----------------------------------------
+
+``tran 0.02n ...`` limits the largest time step to 20 ps in ngspice, so a
+static core still took 500 steps a nanosecond. The decks now give a step of
+0.5 ns and a maximum only where a waveform is measured (settle).
+
+Latch driver too large to simulate
+----------------------------------
+
+The first latch driver had 58 transistors, and its 22 copies were two thirds
+of the core's devices, so a whole-circuit run took over 25 minutes. It was
+redrawn with 26 transistors (dynamic master and slave, static output gates).
+driver_tb at four corners went from 872 s to 331 s, and the worst delay to
+0.5 LSB fell from 1.24 ns to 0.89 ns (ss, 125 C).
+
+Full-scale settling at 125 C
+----------------------------
+
+The settle bench at tt and 125 C (``signoff sim ... settle --corner tt``,
+schematic) gave 8.25 ns for the full-scale step against 8 ns. Each switch that
+is on adds 4 to 17 fF of drain capacitance to its output, so with all cells on
+one output the node carries up to 0.36 pF at ff, against the 0.15 pF budget. A
+narrower switch costs headroom at ss, -40 C (its source rises to 1.04 V). The
+row stays on the pending list with this figure.
+
+Comparator offset with mismatch
+-------------------------------
+
+Over 12 fixed seeds of the kit's mismatch at tt, the comparator's residual
+input offset was within 0.25 mV in 6, near 0.75 mV in 5 and above 1.5 mV in one,
+against the 0.4 mV budget. It is the StrongARM latch's offset divided by the
+preamplifier's gain of about 4.5 at the firing edge. A second offset-stored
+gain stage or a larger latch would meet it. The search and dnl benches judge
+the effect with mismatch.
+
+Unary cell output resistance with the cascode drain at 1.0 V
+------------------------------------------------------------
+
+With the cascode drain held at 1.0 V (the steering switch's source at ss,
+-40 C) the unary cell's output resistance is 5.5 to 7 Mohm, against 20 Mohm.
+At the 0.6 and 0.64 V levels of the outputs and sense nodes it is 25 to
+42 Mohm, and the on switch in series raises the resistance seen at the output.
+At ss and 125 C with the drain at 1.0 V the cascode is in triode.
+
+d_cosim: port width and output bridges
+--------------------------------------
+
+Icarus ports wider than 32 bits gave ngspice's d_cosim no output events, so the
+wrapper hands the 102 outputs over in four ports of at most 32 bits, which
+ngspice still sees as one output array. dac_bridge outputs written as
+differential (%vd) made ngspice 45 stop with a memory allocation error, so the
+bridges drive their outputs against ground and every deck holds vss at 0 V.
