@@ -49,9 +49,5 @@ foreach code $codes value [lrange $levels [expr {$count + 3}] end] {
     dict set untrimmed $code $value
 }
 
-for {set i 0} {$i < 15} {incr i} {
-    append found " [runs::cell_code $trims $i]"
-}
-puts "trim_codes_found = [string trim $found]" 
 puts "dnl_msb_lsb = [format %.4f [expr {abs([measure::worst [measure::dnl_msb $trimmed]])}]]"
 puts "dnl_msb_untrimmed_lsb = [format %.4f [expr {abs([measure::worst [measure::dnl_msb $untrimmed]])}]]"

@@ -38,7 +38,7 @@ proc runs::logic_netlist {} {
 proc runs::write_deck {name title includes body} {
     global env
     variable root
-    set lines [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    set lines [list "* $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" ".options klu"]
     foreach include $includes {
         if {$include eq "logic"} {
             lappend lines ".include [runs::logic_netlist]"

@@ -60,14 +60,11 @@ for {set n $first} {$n <= $last} {incr n} {
 }
 puts "output_sum_lsb = [format %.4f [expr {[measure::spread $sums] / abs($lsb / 2)}]]"
 
-# Output movement before calibration, after the bias has settled
-set window_begin 400e-9
-set window_end [schedule::fall $start_edge]
+# Output movement before calibration, after the bias has settled, sampled
+# like the output sum once a cycle just before the drivers move
 set before {}
-foreach t $times v $vdiff {
-    if {$t >= $window_begin && $t <= $window_end} {
-        lappend before $v
-    }
+for {set n [schedule::next_rise 400e-9]} {$n < $start_edge} {incr n} {
+    lappend before [measure::sample $times $vdiff [expr {[schedule::fall $n] - 0.5e-9}]]
 }
 puts "precal_swing_lsb = [format %.4f [expr {[measure::spread $before] / abs($lsb)}]]"
 puts "fullscale_v = [format %.4f [expr {$lsb * 1023}]]"

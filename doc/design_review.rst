@@ -44,8 +44,8 @@ A row whose run is not built yet says so.
      - high
      - Switches, cascodes and the preamplifier pair are pfet_01v8_lvt, the pair
        with its well on its sources. Sources stay pfet_01v8 for matching.
-     - whole and search benches at ss; the operating points at ss, -40 C,
-       1.7 V in the cell notes of the failure log
+     - whole and search benches at ss; the operating point of the unary cell at
+       ss, -40 C, 1.7 V recorded in doc/failures.rst
    * - R4
      - The first comparison starts from discharged sense nodes. With 0.5 pF on a
        node, 24 ns leaves about 0.2 LSB, and cal_a and cal_b carry different

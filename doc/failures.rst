@@ -16,8 +16,28 @@ pre-calibration swing of 139 LSB. The total output current overshot by about
 then crept by about 5 LSB over 450 ns, because the array switching and the
 comparator power-down kicked the large cascode and source bias nets, which
 recovered slowly. The codes of the sequence are applied one after another, so
-the creep showed up as a bow in the conversion error. The fix is in the bias
-generator (see the next entries).
+the creep showed up as a bow in the conversion error.
+
+The bias generator was reworked. vbp and vbc are now driven by lvt source
+followers inside replica loops, the replica node and vbc carry bypass
+capacitors to vdd, and the follower sinks are resistors, because iref sits
+near 2.35 V while en is low and mirrored sinks overshot by about 100 LSB when
+en rose. In design runs of the bias with the array (decks not kept in the
+project), start-up to 0.1 LSB took 257 ns at tt, 277 ns at ss, -40 C, 256 ns
+at ff and 351 ns at ss, 125 C, without overshoot, and the total current
+settled within 0.1 LSB about 9 ns after the hand-over with no creep. The
+price is about 400 uA of bias current at tt instead of 35 uA. At ss and 125 C
+code steps still take 17 to 55 ns, because the cascodes leave saturation when
+their drains rise above about 0.9 V.
+
+Search bench: first search during the bias start-up
+----------------------------------------------------
+
+The first search bench run at tt, before the bias rework, gave search_error of
+8 steps in one of three mismatch samples. The calibration started at 600 ns
+and the code sweep that gives the ideal code started at 600 ns too, both
+while the old bias was still overshooting, so both the searched and the ideal
+codes were taken against a moving reference.
 
 Bench: the kit's pd2nw diode stalled the simulator
 --------------------------------------------------
@@ -74,6 +94,11 @@ With the cascode drain held at 1.0 V (the steering switch's source at ss,
 At the 0.6 and 0.64 V levels of the outputs and sense nodes it is 25 to
 42 Mohm, and the on switch in series raises the resistance seen at the output.
 At ss and 125 C with the drain at 1.0 V the cascode is in triode.
+
+After the bias rework, a DC design run of the unary cell at ss, -40 C, 1.7 V
+with the cascode drain at 1.0 V gave 0.401 V across the source (0.265 V
+needed) and 0.296 V across the cascode (0.169 V needed), with 63.2 uA at trim
+code 7 and 23.6 Mohm with the output at 0.6 V.
 
 d_cosim: port width and output bridges
 --------------------------------------
