@@ -30,6 +30,18 @@ price is about 400 uA of bias current at tt instead of 35 uA. At ss and 125 C
 code steps still take 17 to 55 ns, because the cascodes leave saturation when
 their drains rise above about 0.9 V.
 
+Calibration off by 3.7 LSB at ff, 125 C
+---------------------------------------
+
+The first CI run of the whole bench (schematic) converted within 0.035 LSB at
+tt and ss but with 3.44 LSB of error at ff, 1.9 V, 125 C. The step from code
+63 to 64 was 4.7 LSB, so every unary cell had been trimmed about 3.7 LSB too
+strong. The dummy switches that balance cal_b's capacitance had their sources
+and gates on vdd, so their lvt channels sat at zero gate drive and leaked a few
+microamps into cal_b when hot, which the search read as reference current. The
+dummies' sources now go to vss, which turns them off hard with cal_b as their
+source.
+
 Search bench: first search during the bias start-up
 ----------------------------------------------------
 

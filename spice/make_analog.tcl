@@ -58,12 +58,13 @@ for {set k 0} {$k < 6} {incr k} {
 }
 
 puts ""
-# Every drain of a dummy sits on cal_b with its source on vdd, so three off
-# cells give nine drains. A switch with drain and source on one node stalls
-# the simulator's Newton steps.
+# Every drain of a dummy sits on cal_b, so three off cells give nine drains.
+# Their common node goes to vss, not vdd: an lvt switch with its gate and
+# source both on vdd leaks microamps into cal_b when hot, which the search
+# takes for reference current.
 puts "* Off switches that give cal_b the drain load of cal_a's 15 cal switches"
 for {set j 0} {$j < 3} {incr j} {
-    puts "xsteer_dummy$j vdd vdd vdd vdd vdd cal_b cal_b cal_b steer"
+    puts "xsteer_dummy$j vdd vss vdd vdd vdd cal_b cal_b cal_b steer"
 }
 
 puts ""

@@ -50,7 +50,39 @@ cal_done.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists (no layout is drawn yet)
+and names its run. "sim tt" is `signoff sim signoff/kadwell.toml BENCH
+--corner tt` at the commit given; the whole sign-off run in CI gives every
+corner. Rows not met yet, and parts not built yet, are listed in
+signoff/pending.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| function_typical (conversion error after calibration) | 1 LSB | 0.032 LSB | whole, sim tt, 5a2411d | met |
+| output_sum (total current from cal_done on) | 1 LSB | 3.46 LSB | whole, sim tt, 5a2411d | not met |
+| precal_blocking (output movement before cal_done) | 0.5 LSB | 0.003 LSB | whole post-processing (4350c92) of the 5a2411d run | met |
+| search_cycles | 16 cycles | 16 | search, sim tt, 5a2411d, 3 samples | met |
+| search_error (first search and restart) | 1 step | 0 | search, sim tt, 5a2411d, 3 samples | met |
+| dnl_msb (after trim) | 0.5 LSB | 0.22 to 0.57 LSB | dnl, sim tt, 5a2411d, 5 samples | not met |
+| dnl_msb_untrimmed (every trim at code 8) | printed | 0.89 to 1.36 LSB | dnl, sim tt, 5a2411d, 5 samples | stretch |
+| settle_fullscale | 8 ns | 5.36 ns at -40 C, 8.25 ns at 125 C | settle, sim tt, 793e8cd | not met at 125 C |
+| settle_midscale | 8 ns | 2.42 ns at -40 C, 2.16 ns at 125 C | settle, sim tt, 793e8cd | met at tt |
+| glitch (stretch) | 5 pVs | 3.04 pVs | settle, sim tt, 793e8cd | met at tt |
+| power (2.1 MHz sine) | 5 mW | 2.73 mW (2.20 analog, 0.53 logic) | power, sim tt, 1bd6958 | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic, sim | met |
+| model_agreement, cal_cycles, sfdr | | | model not built | pending |
+| logic_setup, logic_hold, logic_route | | | flow not built | pending |
+
+The settle rows bind at the slow corner (1.7 V, -40 C and 125 C), and the tt
+figures above come from the first latch driver and bias generator, both
+reworked since. The power figure also predates the bias rework, which added
+about 0.67 mW of bias current at tt in a design run, so it is low by about
+that much until the power bench runs again.
+
+Conversion error, output sum and pre-calibration movement are read once a
+cycle, 0.5 ns before the falling clock edge that moves the drivers, so they
+measure settled currents. Settling and glitch area are read from the full
+waveform.
 
 ## Using it
 
