@@ -17,4 +17,3 @@ set final [measure::window_mean $times $vout [expr {$end - 100e-9}] $end]
 set band [expr {0.1 * $final / 64.0}]
 set time [measure::settle_time $times $vout $en_time $end $final $band]
 puts "startup_ns = [format %.1f [expr {$time * 1e9}]]"
-puts "cell_current_ua = [format %.3f [expr {$final / 500.0 * 1e6}]]"

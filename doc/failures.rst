@@ -82,11 +82,24 @@ Full-scale settling at 125 C
 ----------------------------
 
 The settle bench at tt and 125 C (``signoff sim ... settle --corner tt``,
-schematic) gave 8.25 ns for the full-scale step against 8 ns. Each switch that
+schematic, first driver and bias) gave 8.25 ns for the full-scale step against
+8 ns, and the CI run at 0708124 gave 13.0 ns at ss, 1.7 V, 125 C (6.78 ns at
+-40 C). At ss and 125 C the cascodes leave saturation once their drains rise
+above about 0.9 V, which slows the large steps. Each switch that
 is on adds 4 to 17 fF of drain capacitance to its output, so with all cells on
 one output the node carries up to 0.36 pF at ff, against the 0.15 pF budget. A
 narrower switch costs headroom at ss, -40 C (its source rises to 1.04 V). The
 row stays on the pending list with this figure.
+
+DNL after trim at ff
+--------------------
+
+The CI run at 0708124 (dnl, schematic, five fixed-seed samples a corner) gave
+0.24 to 0.42 LSB at tt and ss, but 0.512 LSB in one ff sample against 0.5 LSB.
+Before the dummy-switch fix a tt sample had reached 0.571 LSB. The remaining
+miss is put down to the comparator offset described next, which leaves a
+trimmed cell one step off when it sits near a threshold. The row stays on the
+pending list with this figure.
 
 Comparator offset with mismatch
 -------------------------------

@@ -51,33 +51,29 @@ cal_done.
 ## Results
 
 Every figure below is from the schematic netlists (no layout is drawn yet)
-and names its run. "sim tt" is `signoff sim signoff/kadwell.toml BENCH
---corner tt` at the commit given; the whole sign-off run in CI gives every
-corner. Rows not met yet, and parts not built yet, are listed in
-signoff/pending.
+and comes from one run of `.ci/run` (`signoff run signoff/kadwell.toml`, whole)
+on a fresh clone of commit 0708124. Corners are tt (1.8 V, 27 C), ss (1.7 V,
+-40 C, resistors and capacitors high) and ff (1.9 V, 125 C, low); rows with
+mismatch use fixed seeds. Rows not met yet, and parts not built yet, are listed
+in signoff/pending.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| function_typical (conversion error after calibration) | 1 LSB | 0.032 LSB | whole, sim tt, 5a2411d | met |
-| output_sum (total current from cal_done on) | 1 LSB | 3.46 LSB | whole, sim tt, 5a2411d | not met |
-| precal_blocking (output movement before cal_done) | 0.5 LSB | 0.003 LSB | whole post-processing (4350c92) of the 5a2411d run | met |
-| search_cycles | 16 cycles | 16 | search, sim tt, 5a2411d, 3 samples | met |
-| search_error (first search and restart) | 1 step | 0 | search, sim tt, 5a2411d, 3 samples | met |
-| dnl_msb (after trim) | 0.5 LSB | 0.22 to 0.57 LSB | dnl, sim tt, 5a2411d, 5 samples | not met |
-| dnl_msb_untrimmed (every trim at code 8) | printed | 0.89 to 1.36 LSB | dnl, sim tt, 5a2411d, 5 samples | stretch |
-| settle_fullscale | 8 ns | 5.36 ns at -40 C, 8.25 ns at 125 C | settle, sim tt, 793e8cd | not met at 125 C |
-| settle_midscale | 8 ns | 2.42 ns at -40 C, 2.16 ns at 125 C | settle, sim tt, 793e8cd | met at tt |
-| glitch (stretch) | 5 pVs | 3.04 pVs | settle, sim tt, 793e8cd | met at tt |
-| power (2.1 MHz sine) | 5 mW | 2.73 mW (2.20 analog, 0.53 logic) | power, sim tt, 1bd6958 | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic, sim | met |
-| model_agreement, cal_cycles, sfdr | | | model not built | pending |
-| logic_setup, logic_hold, logic_route | | | flow not built | pending |
-
-The settle rows bind at the slow corner (1.7 V, -40 C and 125 C), and the tt
-figures above come from the first latch driver and bias generator, both
-reworked since. The power figure also predates the bias rework, which added
-about 0.67 mW of bias current at tt in a design run, so it is low by about
-that much until the power bench runs again.
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| function_typical, function_corners (conversion error after calibration) | 1 LSB | 0.032 LSB | 0.035 LSB | 0.037 LSB | met |
+| output_sum (total current from cal_done on) | 1 LSB | 3.46 LSB | 3.85 LSB | 3.17 LSB | not met |
+| precal_blocking (output movement before cal_done) | 0.5 LSB | 0.003 LSB | 0.007 LSB | 0.004 LSB | met |
+| search_cycles, 3 samples | 16 cycles | 16 | 16 | 16 | met |
+| search_error, first search and restart, 3 samples | 1 step | 0 | 0 | 0 | met |
+| dnl_msb after trim, 5 samples | 0.5 LSB | 0.25 to 0.42 LSB | 0.24 to 0.40 LSB | 0.29 to 0.51 LSB | not met at ff |
+| dnl_msb_untrimmed (every trim at code 8), 5 samples | printed | 0.89 to 1.36 LSB | 0.95 to 1.41 LSB | 0.80 to 1.28 LSB | stretch |
+| settle_fullscale (ss, 1.7 V) | 8 ns | | 6.78 ns at -40 C, 13.0 ns at 125 C | | not met at 125 C |
+| settle_midscale (ss, 1.7 V) | 8 ns | | 3.12 ns at -40 C, 3.42 ns at 125 C | | met |
+| glitch (stretch) | 5 pVs | 5.64 pVs | 9.63 pVs | 3.65 pVs | stretch, over at tt and ss |
+| startup (en to 0.1 LSB) | 2000 ns | 257 ns | 277 ns | 256 ns | met |
+| power, 2.1 MHz sine | 5 mW | 3.37 mW (2.84 analog, 0.53 logic) | | | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | met |
+| model_agreement, cal_cycles, sfdr | | | | | model not built |
+| logic_setup, logic_hold, logic_route | | | | | flow not built |
 
 Conversion error, output sum and pre-calibration movement are read once a
 cycle, 0.5 ns before the falling clock edge that moves the drivers, so they
