@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading it against the
-specification and the kit's model files, and a second reading added R11 to R13.
-Nothing in the review was simulated. Each finding below was fixed in the plan
-or in the design, and the last column names the test or run that covers it.
-A row whose run is not built yet says so.
+Findings R1 to R10 came from working cases by hand through the plan against
+the specification and the kit's model files, before any design work, and a
+second reading of the plan added R11 to R13. None of the findings came from a
+simulation. Each was fixed in the plan or in the design, and the last column
+names the test or run that covers it. A row whose run is not built yet says so.
 
 .. list-table::
    :header-rows: 1
