@@ -41,18 +41,13 @@ if {![file exists $netlist]} {
     stop "yosys wrote no netlist"
 }
 
+source [file join [file dirname [file normalize [info script]]] schedule.tcl]
+
 # Sine codes and bit toggle rates
 # The record is coherent, so the step from the last sample back to the first
 # is counted as well and every bit is compared over exactly 8192 cycles.
-set samples 8192
-set bin 173
-set amplitude [expr {0.5 * 1023 * pow(10, -0.5 / 20)}]
-set pi [expr {acos(-1)}]
-set codes {}
-for {set n 0} {$n < $samples} {incr n} {
-    set code [expr {round(511.5 + $amplitude * sin(2 * $pi * $bin * $n / $samples))}]
-    lappend codes [expr {min(1023, max(0, $code))}]
-}
+set codes [schedule::sine_codes]
+set samples [llength $codes]
 set toggles [lrepeat 10 0]
 set previous [lindex $codes end]
 foreach code $codes {

@@ -6,9 +6,7 @@ source [file join [file dirname [file normalize [info script]]] runs.tcl]
 
 set vdd $env(SIGNOFF_VDD)
 
-# One period of the 8192-point coherent sine in bin 173 at -0.5 dBFS
-set amplitude [expr {0.5 * 1023 * pow(10, -0.5 / 20)}]
-set pi [expr {acos(-1)}]
+# One period of the coherent sine
 set samples [expr {int(ceil(8192 / 173.0))}]
 
 # Every trim at the nominal code, pedestals on, comparator off
@@ -19,9 +17,7 @@ for {set i 0} {$i < 15} {incr i} {
 set segments [list [runs::idle_segment]]
 set warm [dict create cycles 4 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $nominal ped 1]
 lappend segments $warm
-for {set n 0} {$n < $samples} {incr n} {
-    set code [expr {round(511.5 + $amplitude * sin(2 * $pi * 173 * $n / 8192.0))}]
-    set code [expr {min(1023, max(0, $code))}]
+foreach code [schedule::sine_codes $samples] {
     lappend segments [dict replace $warm cycles 1 unary [expr {(1 << ($code >> 6)) - 1}] binary [expr {$code & 63}]]
 }
 set run [runs::levels power_sine $segments]

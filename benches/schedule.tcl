@@ -113,3 +113,16 @@ proc schedule::settle_stop {} {
     variable settle_cycles
     return [schedule::rise [expr {$settle_first + [llength $settle_codes] * $settle_cycles}]]
 }
+
+# The coherent test sine: 8192 samples at 100 MS/s in bin 173 (2.112 MHz),
+# -0.5 dBFS, as codes; count limits it to the first samples
+proc schedule::sine_codes {{count 8192}} {
+    set amplitude [expr {0.5 * 1023 * pow(10, -0.5 / 20)}]
+    set pi [expr {acos(-1)}]
+    set codes {}
+    for {set n 0} {$n < $count} {incr n} {
+        set code [expr {round(511.5 + $amplitude * sin(2 * $pi * 173 * $n / 8192.0))}]
+        lappend codes [expr {min(1023, max(0, $code))}]
+    }
+    return $codes
+}
