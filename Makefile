@@ -40,7 +40,7 @@ check-generated:
 	@mkdir -p build/generated/xschem
 	cp xschem/make_cells.tcl build/generated/xschem/
 	cd build/generated/xschem && tclsh make_cells.tcl
-	for sheet in xschem/*.sch; do cmp build/generated/$$sheet $$sheet || exit 1; done
+	for sheet in build/generated/xschem/*.sch; do cmp $$sheet xschem/$$(basename $$sheet) || exit 1; done
 	cd spice && tclsh make_analog.tcl > ../build/generated/kadwell_analog.spice
 	cmp build/generated/kadwell_analog.spice spice/kadwell_analog.spice
 	cd benches && for bench in whole settle startup; do \

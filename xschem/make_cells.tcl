@@ -178,11 +178,8 @@ proc res {name nets W L note} {
     device res_high_po res_high_po "name=$name model=res_high_po W=$W L=$L mult=1 spiceprefix=X" $nets $note
 }
 
-proc cap {name nets W L note} {
-    device cap_mim_m3_1 cap_mim_m3_1 "name=$name model=cap_mim_m3_1 W=$W L=$L MF=1 spiceprefix=X" $nets $note
-}
 
-# logic gates
+# gates of the clock buffer
 proc inverter {name a y wn wp note {lp 0.15}} {
     fet pfet_01v8 MP$name [list $y $a vdd vdd] $wp $lp $note
     fet nfet_01v8 MN$name [list $y $a vss vss] $wn 0.15 $note
@@ -193,29 +190,8 @@ proc gate_pass {name a y on_high on_low note {wn 0.42} {wp 0.42}} {
     fet pfet_01v8 MP$name [list $y $on_low $a vdd] $wp 0.15 $note
 }
 
-proc clocked_inverter {name a y on_high on_low note {wn 0.42} {wp 0.42}} {
-    set node [string tolower $name]
-    fet pfet_01v8 MP$name [list ${node}_p $a vdd vdd] $wp 0.15 $note
-    fet pfet_01v8 MQ$name [list $y $on_low ${node}_p vdd] $wp 0.15 $note
-    fet nfet_01v8 MQ${name}N [list $y $on_high ${node}_n vss] $wn 0.15 $note
-    fet nfet_01v8 MN$name [list ${node}_n $a vss vss] $wn 0.15 $note
-}
 
-proc nand {name a b y wn wp note {lp 0.15}} {
-    set node [string tolower $name]_s
-    fet pfet_01v8 MPA$name [list $y $a vdd vdd] $wp $lp $note
-    fet pfet_01v8 MPB$name [list $y $b vdd vdd] $wp $lp $note
-    fet nfet_01v8 MNA$name [list $y $a $node vss] $wn 0.15 $note
-    fet nfet_01v8 MNB$name [list $node $b vss vss] $wn 0.15 $note
-}
 
-proc nor {name a b y wn wp note} {
-    set node [string tolower $name]_s
-    fet pfet_01v8 MPA$name [list $node $a vdd vdd] $wp 0.15 $note
-    fet pfet_01v8 MPB$name [list $y $b $node vdd] $wp 0.15 $note
-    fet nfet_01v8 MNA$name [list $y $a vss vss] $wn 0.15 $note
-    fet nfet_01v8 MNB$name [list $y $b vss vss] $wn 0.15 $note
-}
 
 # shared source sizes, W and L of one LSB
 set source_unit {0.42 1.5}
@@ -268,221 +244,12 @@ foreach {net units} $binary_cells {
 tied_dummies {*}[slot 7 4 900 420] 8
 write_sheet
 
-# trim_dac
-set inverter_p {0.84 0.15}
-set inverter_n {0.42 0.15}
-set switch_w_per_lsb 3.36
-set switch_l 0.35
-set dump {0.42 0.35}
-
-# bit, weight in LSB, units in parallel, units in series, bottom unit L, reason
-set trim_bits {
-    t0  0.5  1 2 1.3 "half LSB, two units in series"
-    t1  1    1 1 1.5 "one LSB unit"
-    t2  2    2 1 1.5 "two LSB units"
-    t3  4    4 1 1.5 "four LSB units"
-    ped 0.25 1 4 1.0 "quarter LSB, four units in series"
-}
-
-array_sheet trim_dac "Trim current DAC for one unary cell"
-side_pins iopin vdd iopin vss ipin vbp ipin t0 ipin t1 ipin t2 ipin t3 ipin pedb iopin out
-
-set x -1000
-foreach {bit weight parallel series bottom_l reason} $trim_bits {
-    if {$bit eq "ped"} {
-        lassign {pedb ped pedb ped} on_gate off_gate a z
-    } else {
-        lassign [list ${bit}b $bit $bit ${bit}b] on_gate off_gate a z
-    }
-    fet_at $x -620 pfet_01v8 MIP$bit [list $z $a vdd vdd] $inverter_p 1 "minimum inverter"
-    fet_at $x -480 nfet_01v8 MIN$bit [list $z $a vss vss] $inverter_n 1 "minimum inverter"
-
-    set top vdd
-    for {set k 0} {$k < $series} {incr k} {
-        set size $source_unit
-        set note [expr {$k == 0 ? $reason : "series unit"}]
-        if {$k < $series - 1} {
-            set bottom x${bit}_$k
-        } else {
-            set bottom x$bit
-            if {$series > 1} {
-                set size [list [lindex $source_unit 0] $bottom_l]
-                set note "shortened to $bottom_l um, restores the ratio lost to body effect"
-            }
-        }
-        set name [expr {$series > 1 ? "MS${bit}_$k" : "MS$bit"}]
-        fet_at $x [expr {-250 + 120 * $k}] pfet_01v8 $name [list $bottom vbp $top vdd] $size $parallel $note
-        set top $bottom
-    }
-
-    set switch_w [round2 [expr {max(0.42, $switch_w_per_lsb * $weight)}]]
-    fet_at $x 350 pfet_01v8_lvt MON$bit [list out $on_gate x$bit vdd] [list $switch_w $switch_l] 1 \
-        "scaled with weight, drop of a few mV"
-    fet_at $x 550 pfet_01v8_lvt MOFF$bit [list vss $off_gate x$bit vdd] $dump 1 \
-        "dump, keeps the source on"
-    incr x 900
-}
-write_sheet
-
-# bias_gen
-set sink {0.84 4}
-set footer_w_per_unit 0.125
-set footer_l 0.15
-set replica_units 32
-set cascode_diode {1.68 2.8}
-set cascode_diode_units 2
-set pull_up {0.42 0.15}
-set follower {20 0.15}
-set follower_sink {0.35 8.5}
-set sink_switch {0.42 0.5}
-set vbp_follower_units 24
-set vbc_follower_units 16
-set vbc_bypass {10 10}
-set vbc_bypass_units 12
-set x_cap 42
-set y_cap 22
-set ramp_l 5
-
-proc sink_resistor_at {x y name nets units note} {
-    global kit follower_sink
-    lassign $follower_sink W L
-    add "C {$kit/res_xhigh_po.sym} $x $y 0 0 {name=$name W=$W L=$L model=res_xhigh_po spiceprefix=X mult=$units}"
-    pin_labels $x $y res_xhigh_po $nets
-    text [expr {$x + 110}] [expr {$y - 10}] $note
-}
-
-proc mim_at {x y name nets side note} {
-    global kit
-    add "C {$kit/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=cap_mim_m3_1 W=$side L=$side MF=1 spiceprefix=X}"
-    pin_labels $x $y cap_mim_m3_1 $nets
-    text [expr {$x + 110}] [expr {$y - 10}] $note
-}
-
-# tag, drain, footer gate, units of 0.625 uA at the reference, reason
-set bias_branches {
-    D iref en   32 "reference diode, 20 uA"
-    R x    en_d 50 "25/16 of reference, 32 LSB into the replica"
-    C y    en   32 "20 uA into the cascode diode"
-}
-
-array_sheet bias_gen "Wide-swing cascode bias for the source arrays, buffered"
-side_pins iopin vdd iopin vss ipin en iopin iref opin vbp opin vbc
-
-# reference mirror
-set x -1000
-foreach {tag drain gate units reason} $bias_branches {
-    fet_at $x 250 nfet_01v8 MN$tag [list $drain iref f$tag vss] $sink $units $reason
-    set footer_w [round2 [expr {$footer_w_per_unit * $units}]]
-    fet_at $x 450 nfet_01v8 MF$tag [list f$tag $gate vss vss] [list $footer_w $footer_l] 1 \
-        "footer, width scaled to branch current"
-    incr x 900
-}
-
-# replica loops, x and y sit one follower Vgs above vbp and vbc
-fet_at -100 -350 pfet_01v8 MPR {xr vbp_r vdd vdd} $source_unit $replica_units \
-    "replica of 32 source units"
-fet_at -100 -150 pfet_01v8_lvt MCR {x vbc xr vdd} $cascode_unit $replica_units \
-    "replica cascode, copies the array source Vds"
-fet_at 800 -350 pfet_01v8_lvt MPC {y vbc_r vdd vdd} $cascode_diode $cascode_diode_units \
-    "14x cascode density, its extra Vgs sets the source Vds"
-mim_at -100 -600 CX {x vdd} $x_cap \
-    "about 3.5 pF, slows the loop so a kick on vbp barely moves x"
-mim_at 800 -600 CY {y vdd} $y_cap "about 1 pF, dominant pole of the vbc loop"
-
-# followers, A closes the loop and B drives the array at the same current density
-set n 0
-foreach {tag gate out units drain} [list \
-        AP x vbp_r 1 vdd BP x vbp $vbp_follower_units vdd \
-        AC y vbc_r 1 vdd BC y vbc $vbc_follower_units vbc_d] {
-    set y [expr {-350 + 200 * $n}]
-    if {$units == 1} {
-        set note "loop follower, one unit"
-    } else {
-        set note "$units units, low output impedance for kicks from the array"
-    }
-    fet_at 1700 $y nfet_01v8_lvt MF$tag [list $drain $gate $out vss] $follower $units $note
-    sink_resistor_at 2600 $y R$tag [list $out g$tag vss] $units "about 9 uA a unit, no mirror to overshoot at en"
-    fet_at 3500 $y nfet_01v8 MS$tag [list g$tag en vss vss] $sink_switch $units "long, so little leakage while en is low"
-    incr n
-}
-fet_at 1700 450 pfet_01v8 MPBC {vbc_d en_b vdd vdd} {30 0.35} 1 \
-    "cuts the lvt follower leakage while vbc is held low, wide for a low drop"
-fet_at 1700 650 pfet_01v8_lvt MCBC {vdd vbc vdd vdd} $vbc_bypass $vbc_bypass_units \
-    "about 10 pF bypass, halves the vbc kick from the cascode drains"
-
-# en low state, sources off and no static current
-fet_at 4400 -350 pfet_01v8 MPUP {vbp en vdd vdd} $pull_up 1 \
-    "holds sources off while en is low"
-fet_at 4400 -150 pfet_01v8 MPUX {x en vdd vdd} $pull_up 1 \
-    "vbp starts from off, so no overshoot"
-fet_at 4400 50 pfet_01v8 MPUR {vbc_r en vdd vdd} $pull_up 1 \
-    "keeps the cascode diode off while y is low"
-fet_at 4400 250 nfet_01v8 MPDY {y en_b vss vss} $pull_up 1 \
-    "vbc rises on its strong follower side at start-up"
-fet_at 4400 450 nfet_01v8 MPDC {vbc en_b vss vss} $pull_up 1 \
-    "holds vbc low while en is low"
-fet_at 5300 -350 pfet_01v8 MIEN {en_b en vdd vdd} $pull_up 1 "minimum inverter"
-fet_at 5300 -150 nfet_01v8 MNEN {en_b en vss vss} $pull_up 1 "minimum inverter"
-
-# MNR waits until iref has come down from the pin clamp, or x would be pulled below its final value
-fet_at 5300 50 pfet_01v8 MPRAMP [list en_d en_b vdd vdd] [list 0.42 $ramp_l] 1 \
-    "long and weak, en_d ramps over about 30 ns"
-fet_at 5300 250 nfet_01v8 MNRAMP {en_d en_b vss vss} $pull_up 1 "drops en_d at once"
-fet_at 5300 450 nfet_01v8 MCRAMP {vss en_d vss vss} {2 2} 1 "ramp capacitance"
-write_sheet
-
 # out_load
 set load_l 7.54
 
 array_sheet out_load "Output load, 500 ohm"
 side_pins iopin out iopin vss
 res_at 0 0 res_high_po_5p73 R1 {out vss vss} $load_l "widest poly, 500 ohm at tt"
-write_sheet
-
-# steer
-set steer_w 6
-set steer_l 0.35
-
-grid_sheet steer "Current steering switches" \
-    iopin vdd iopin in ipin gp ipin gn ipin gc iopin outp iopin outn iopin cal
-set note "$steer_w/$steer_l in two fingers so one shared drain stripe keeps output cap low"
-fet pfet_01v8_lvt MOUTP {outp gp in vdd} $steer_w $steer_l $note 2
-fet pfet_01v8_lvt MOUTN {outn gn in vdd} $steer_w $steer_l $note 2
-fet pfet_01v8_lvt MCAL {cal gc in vdd} $steer_w $steer_l $note 2
-write_sheet
-
-# latch_driver
-set out_wn 2
-set out_wp 0.42
-set out_lp 0.5
-set slave_w 0.84
-
-grid_sheet latch_driver "Falling edge latched switch driver" \
-    iopin vdd iopin vss ipin ckp ipin ckn ipin d ipin cal opin gp opin gn opin gc
-set small "minimum size, 5 ns to settle"
-
-# The master and slave hold their bits on gate charge for half a cycle. Both
-# inputs are steady while ckp is low, and each closed pass gate leaks toward
-# the level it holds, so no feedback is needed.
-foreach bit {d cal} {
-    set tag [string toupper $bit]
-
-    # master, transparent while ckp is high
-    gate_pass TM$tag $bit ${bit}_m ckp ckn $small
-    inverter IM$tag ${bit}_m ${bit}_mb 0.42 0.84 "drives the slave pass gate"
-
-    # slave, transparent while ckp is low
-    gate_pass TS$tag ${bit}_mb ${bit}_s ckn ckp \
-        "$slave_w to charge the output gate inputs quickly" $slave_w $slave_w
-    inverter IS$tag ${bit}_s ${bit}_t 0.42 1.26 \
-        "wide pull-up, so the falling output follows the rising one closely"
-}
-
-# d_s and cal_s are the complements, d_t and cal_t the sampled bits
-set slow "strong pull-down, weak long pull-up, so the gates cross low"
-nand GP d_t cal_s gp $out_wn $out_wp $slow $out_lp
-nand GN d_s cal_s gn $out_wn $out_wp $slow $out_lp
-inverter GC cal_t gc $out_wn $out_wp $slow $out_lp
 write_sheet
 
 # clk_buf
@@ -504,94 +271,6 @@ gate_pass 3N c2 c3n vdd vss "always on, matches one inverter delay" $half_w $hal
 inverter 4N c3n ckn $final_wn $double_w $drive
 inverter XP ckp ckn $quarter_w $half_w $link
 inverter XN ckn ckp $quarter_w $half_w $link
-write_sheet
-
-# comp_preamp
-set enable {4 0.5}
-set tail_units 32
-set input_w 16
-set input_l 1
-set load_model nfet_01v8_lvt
-set load_w 5
-set load_l 1
-set cross_w 4.25
-set short_w 4
-set store_cap 7
-set divider_w 0.5
-set divider_top_l 18
-set divider_bottom_l 36
-set reset_w 1
-set reset_l 0.35
-
-grid_sheet comp_preamp "Comparator preamplifier with output offset storage" \
-    iopin vdd iopin vss ipin vbp ipin en ipin az ipin inp ipin inn opin outp opin outn
-inverter EN en en_b 0.42 0.42 "logic only"
-inverter AZ az az_b 0.42 0.42 "logic only"
-fet pfet_01v8 MEN {tail en_b tail_d vdd} {*}$enable \
-    "on the drain side so the tail keeps its full gate drive from vbp"
-fet pfet_01v8 MTAIL {tail_d vbp vdd vdd} {*}$source_unit \
-    "$tail_units array units, about 32 uA" 1 $tail_units
-
-set note "$input_w/$input_l lvt, well on the tail keeps headroom at 0.65 V input"
-fet pfet_01v8_lvt MINP {xn inp tail tail} $input_w $input_l $note 4
-fet pfet_01v8_lvt MINN {xp inn tail tail} $input_w $input_l $note 4
-
-set note "lvt diode keeps the output low enough for the input pair at 0.45 V"
-fet $load_model MLOADP {xp xp vss vss} $load_w $load_l $note
-fet $load_model MLOADN {xn xn vss vss} $load_w $load_l $note
-set note "cross pair at 0.85 of the diode raises the gain"
-fet $load_model MCROSSP {xp xn vss vss} $cross_w $load_l $note
-fet $load_model MCROSSN {xn xp vss vss} $cross_w $load_l $note
-fet nfet_01v8 MSHORT {inp az inn vss} $short_w 0.15 "shorts the inputs during auto-zero"
-
-set note "about 55 fF, ten times the latch input"
-cap COUTP {outp xp} $store_cap $store_cap $note
-cap COUTN {outn xn} $store_cap $store_cap $note
-
-fet pfet_01v8 MREF {ref_top en_b vdd vdd} 1 0.15 "switches the reset divider off with en"
-res RREFTOP {ref_top ref vss} $divider_w $divider_top_l "12 kohm upper divider leg"
-res RREFBOT {ref vss vss} $divider_w $divider_bottom_l \
-    "24 kohm, resets the latch inputs near 0.6 vdd where its offset is low"
-set note "lvt with its well on ref, so it still conducts well at 1 V; small for low charge injection"
-fet pfet_01v8_lvt MRESETP {outp az_b ref ref} $reset_w $reset_l $note
-fet pfet_01v8_lvt MRESETN {outn az_b ref ref} $reset_w $reset_l $note
-write_sheet
-
-# comp_latch
-set tail_w 2
-set input_w 8
-set input_l 0.5
-set regen_w 2
-set regen_l 0.5
-set precharge {0.42 0.15}
-
-grid_sheet comp_latch "StrongARM latch with set reset hold" \
-    iopin vdd iopin vss ipin en ipin fire ipin inp ipin inn opin out
-nand GO fire en go_b 0.84 0.84 "logic only"
-inverter GO go_b go 1 2 "drives the tail and four precharge gates"
-fet nfet_01v8 MTAIL {tail go vss vss} $tail_w 0.15 "sets the integration current"
-
-set note "$input_w/$input_l for offset and speed"
-fet nfet_01v8 MINP {ap inp tail vss} $input_w $input_l $note
-fet nfet_01v8 MINN {an inn tail vss} $input_w $input_l $note
-
-set note "long regeneration pair, its mismatch adds to the offset"
-fet nfet_01v8 MCNP {xa xb ap vss} $regen_w $regen_l $note
-fet nfet_01v8 MCNN {xb xa an vss} $regen_w $regen_l $note
-fet pfet_01v8 MCPP {xa xb vdd vdd} $regen_w $regen_l $note
-fet pfet_01v8 MCPN {xb xa vdd vdd} $regen_w $regen_l $note
-foreach node {xa xb ap an} {
-    fet pfet_01v8 MPRE[string toupper $node] [list $node go vdd vdd] {*}$precharge "precharge"
-}
-
-inverter YA xa ya 0.42 0.84 "equal load on both sides"
-inverter YB xb yb 0.42 0.84 "equal load on both sides"
-nor SRQ yb q_b q 0.42 0.84 "holds the decision while precharged"
-nor SRB ya q q_b 0.42 0.84 "holds the decision while precharged"
-inverter EN en en_b 0.42 0.42 "logic only"
-fet nfet_01v8 MCLEAR {q en_b vss vss} 0.42 0.15 \
-    "clears the hold latch while en is low, so it never rests half way"
-inverter OUT q_b out 0.84 1.68 "output to the logic"
 write_sheet
 
 # sense_pair
