@@ -141,13 +141,29 @@ proc runs::trim_word {table t vdd} {
     return $word
 }
 
-# Calibration on the core with the logic: en at 20 ns, start from 600 ns, and
-# optionally a second start after cal_done. Codes stay at 0.
-proc runs::calibration {name restart stop} {
-    set start {0 0 600n 0 600.2n {vdd}}
-    if {$restart} {
-        lappend start 3100n {vdd} 3100.2n 0 3200n 0 3200.2n {vdd}
-    }
+# Calibration timing: en at 20 ns, start once the bias has settled (start-up
+# takes under 400 ns at every corner), and a second start 20 cycles after
+# cal_done, when the sense nodes have discharged, that searches cell 0 again.
+namespace eval runs {
+    variable start_time 450e-9
+    variable restart_time [expr {450e-9 + 2600e-9}]
+    variable idle_end 420e-9
+
+    # cycles each DC point is held; its mean is taken over the last 4 ns
+    variable dc_hold 2
+}
+
+# Calibration on the core with the logic, codes at 0
+proc runs::calibration {name stop} {
+    variable start_time
+    variable restart_time
+    set rise [format %.6gn [expr {$start_time * 1e9}]]
+    set rise_end [format %.6gn [expr {$start_time * 1e9 + 0.2}]]
+    set low [format %.6gn [expr {$start_time * 1e9 + 100}]]
+    set low_end [format %.6gn [expr {$start_time * 1e9 + 100.2}]]
+    set again [format %.6gn [expr {$restart_time * 1e9}]]
+    set again_end [format %.6gn [expr {$restart_time * 1e9 + 0.2}]]
+    set start "0 0 $rise 0 $rise_end {vdd} $low {vdd} $low_end 0 $again 0 $again_end {vdd}"
     set saves {v(cal_done) v(xdut.cal_sel0) v(outn)}
     set columns {done sel0 vout_n}
     set lets [list "let done = v(cal_done)" "let sel0 = v(xdut.cal_sel0)" "let vout_n = v(outn)"]
@@ -205,9 +221,10 @@ proc runs::levels {name segments} {
 }
 
 # Both runs start with every cell on outn, trims at 0 and pedestals off until
-# 550 ns. Equal outn there shows that both drew the same mismatch.
+# the start. Equal outn there shows that both drew the same mismatch.
 proc runs::seed_check {calibration levels} {
-    set at 550e-9
+    variable idle_end
+    set at [expr {$idle_end - 10e-9}]
     set first [measure::sample [measure::column $calibration time] [measure::column $calibration vout_n] $at]
     set second [measure::sample [measure::column $levels time] [measure::column $levels vout_n] $at]
     set difference [expr {abs($first - $second)}]
@@ -217,7 +234,8 @@ proc runs::seed_check {calibration levels} {
     }
 }
 
-# The idle state before calibration, as a first segment lasting to 550 ns
+# The idle state before calibration, as a first segment lasting to idle_end
 proc runs::idle_segment {} {
-    return [dict create cycles [schedule::next_rise 560e-9] unary 0 binary 0 cal_sel 0 cal_bin 0 trims 0 ped 0]
+    variable idle_end
+    return [dict create cycles [schedule::next_rise $idle_end] unary 0 binary 0 cal_sel 0 cal_bin 0 trims 0 ped 0]
 }

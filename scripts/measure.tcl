@@ -241,4 +241,57 @@ proc measure::glitch_area {times values t0 t1 final} {
     return [measure::area $times $values $t0 $t1 $final 1]
 }
 
+# Trim figures
+
+# Sense difference (reference minus cell) for each of the 16 trim codes of one
+# cell. The ideal code is the one whose cell current is the largest that does
+# not exceed the reference, so the smallest non-negative difference. A cell
+# that exceeds the reference at every code has no ideal code.
+proc measure::ideal_code {differences} {
+    if {[llength $differences] != 16} {
+        error "measure: expected 16 trim codes, got [llength $differences]"
+    }
+    set ideal ""
+    set code 0
+    foreach value $differences {
+        if {$value >= 0 && ($ideal eq "" || $value < [lindex $differences $ideal])} {
+            set ideal $code
+        }
+        incr code
+    }
+    if {$ideal eq ""} {
+        error "measure: every trim code exceeds the reference"
+    }
+    return $ideal
+}
+
+# Distance of a searched code from the ideal one in steps of current, a step
+# being the mean step of this trim DAC (0.5 LSB when it is right)
+proc measure::search_error {differences searched} {
+    set ideal [measure::ideal_code $differences]
+    set step [expr {([lindex $differences 0] - [lindex $differences 15]) / 15.0}]
+    if {$step <= 0} {
+        error "measure: the trim DAC does not raise the cell current"
+    }
+    if {$searched < 0 || $searched > 15} {
+        error "measure: searched code $searched is out of range"
+    }
+    return [expr {abs([lindex $differences $searched] - [lindex $differences $ideal]) / $step}]
+}
+
+# Steps of a trim DAC between successive codes, from 16 currents, in LSB
+proc measure::trim_steps {currents lsb} {
+    if {[llength $currents] != 16} {
+        error "measure: expected 16 trim codes, got [llength $currents]"
+    }
+    if {$lsb <= 0} {
+        error "measure: LSB must be positive"
+    }
+    set result {}
+    for {set code 1} {$code < 16} {incr code} {
+        lappend result [expr {([lindex $currents $code] - [lindex $currents [expr {$code - 1}]]) / $lsb}]
+    }
+    return $result
+}
+
 package provide measure 1.0

@@ -181,4 +181,88 @@ test worst-empty "an empty list has no worst" -body {
     measure::worst {}
 } -returnCodes error -match glob -result "measure: *"
 
+# Trim search and trim steps
+
+# Sense differences of a trim DAC: reference minus cell, the cell starting
+# offset below the reference and rising by the given step per code
+proc trim_sweep {offset steps} {
+    set value $offset
+    set result [list $value]
+    foreach step $steps {
+        set value [expr {$value - $step}]
+        lappend result $value
+    }
+    return $result
+}
+
+proc even_steps {step} {
+    lrepeat 15 $step
+}
+
+test ideal-middle "the ideal code is the last one at or under the reference" -body {
+    measure::ideal_code [trim_sweep 3.3 [even_steps 0.5]]
+} -result 6
+
+test ideal-swapped-weights "a wrong bit weight moves the ideal code by current, not code number" -body {
+    # bits 2 and 3 exchanged: code 4 adds 4 steps of 0.5 and code 8 adds 2
+    set currents {}
+    for {set code 0} {$code < 16} {incr code} {
+        set weight [expr {($code & 1) + 2 * (($code >> 1) & 1) + 8 * (($code >> 2) & 1) + 4 * (($code >> 3) & 1)}]
+        lappend currents [expr {3.3 - 0.5 * $weight}]
+    }
+    measure::ideal_code $currents
+} -result 10
+
+test ideal-none "a cell above the reference at every code is refused" -body {
+    measure::ideal_code [trim_sweep -0.1 [even_steps 0.5]]
+} -returnCodes error -result "measure: every trim code exceeds the reference"
+
+test ideal-count "a sweep of the wrong length is refused" -body {
+    measure::ideal_code {1 2 3}
+} -returnCodes error -match glob -result "measure: expected 16 trim codes*"
+
+test search-error-exact "a search on the ideal code is no step away" -body {
+    measure::search_error [trim_sweep 3.3 [even_steps 0.5]] 6
+} -result 0.0
+
+test search-error-below "two codes short is two steps, either side" -body {
+    set sweep [trim_sweep 3.3 [even_steps 0.5]]
+    list [near [measure::search_error $sweep 4] 2.0 1e-9] [near [measure::search_error $sweep 8] 2.0 1e-9]
+} -result {1 1}
+
+test search-error-scale "the step is the sweep's own, so a factor of two in the sense gain cancels" -body {
+    near [measure::search_error [trim_sweep 6.6 [even_steps 1.0]] 5] 1.0 1e-9
+} -result 1
+
+test search-error-range "a searched code out of range is refused" -body {
+    measure::search_error [trim_sweep 3.3 [even_steps 0.5]] 16
+} -returnCodes error -match glob -result "measure: searched code*"
+
+test search-error-falling "a trim DAC that lowers the current is refused" -body {
+    measure::search_error [trim_sweep 3.3 [even_steps -0.5]] 3
+} -returnCodes error -result "measure: the trim DAC does not raise the cell current"
+
+test trim-steps-even "an even DAC gives half-LSB steps" -body {
+    set currents {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend currents [expr {60.25e-6 + $code * 0.5e-6}]
+    }
+    set steps [measure::trim_steps $currents 1e-6]
+    list [llength $steps] [near [lindex $steps 0] 0.5 1e-9] [near [lindex $steps end] 0.5 1e-9]
+} -result {15 1 1}
+
+test trim-steps-swapped "bits 2 and 3 exchanged show at codes 4 and 8" -body {
+    set currents {}
+    for {set code 0} {$code < 16} {incr code} {
+        set weight [expr {($code & 3) + 8 * (($code >> 2) & 1) + 4 * (($code >> 3) & 1)}]
+        lappend currents [expr {60e-6 + 0.5e-6 * $weight}]
+    }
+    set steps [measure::trim_steps $currents 1e-6]
+    list [near [lindex $steps 3] 2.5 1e-9] [near [lindex $steps 7] -3.5 1e-9] [near [measure::worst $steps] -3.5 1e-9]
+} -result {1 1 1}
+
+test trim-steps-lsb "a zero LSB is refused" -body {
+    measure::trim_steps [lrepeat 16 1.0] 0
+} -returnCodes error -result "measure: LSB must be positive"
+
 cleanupTests

@@ -1,0 +1,125 @@
+#!/usr/bin/env tclsh
+# Transistor calibration with the logic, a restart that searches cell 0 again,
+# then the DC points of the same cells: search rows and MSB-transition DNL
+
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
+
+set vdd $env(SIGNOFF_VDD)
+set period $schedule::period
+
+# Calibration and restart
+set stop [expr {$runs::restart_time + 220e-9}]
+set calibration [runs::calibration calibration $stop]
+set times [measure::column $calibration time]
+set done [measure::column $calibration done]
+set select [measure::column $calibration sel0]
+
+set done_at ""
+foreach t $times v $done {
+    if {$t > $runs::start_time && $v > $vdd / 2} {
+        set done_at $t
+        break
+    }
+}
+if {$done_at eq "" || $done_at > $runs::restart_time} {
+    puts stderr "calibration: cal_done did not rise before the restart"
+    exit 1
+}
+set trims [runs::trim_word $calibration [expr {$runs::restart_time - 10e-9}] $vdd]
+
+# Each search of cell 0 runs from the start edge until cal_sel0 falls
+set cycles {}
+set codes {}
+foreach start_time [list $runs::start_time $runs::restart_time] {
+    set edge [schedule::next_rise $start_time]
+    set begin [schedule::rise $edge]
+    set end ""
+    set seen 0
+    foreach t $times v $select {
+        if {$t < $begin} {
+            continue
+        }
+        if {$v > $vdd / 2} {
+            set seen 1
+        } elseif {$seen} {
+            set end $t
+            break
+        }
+    }
+    if {$end eq ""} {
+        puts stderr "calibration: cell 0 was never selected and released after [format %.0f [expr {$start_time * 1e9}]] ns"
+        exit 1
+    }
+    set length [expr {round(($end - $begin) / $period)}]
+    lappend cycles $length
+    lappend codes [runs::cell_code [runs::trim_word $calibration [expr {[schedule::rise [expr {$edge + $length}]] + 2e-9}] $vdd] 0]
+}
+if {[lindex $codes 0] != [runs::cell_code $trims 0]} {
+    puts stderr "calibration: cell 0 changed its code after its search"
+    exit 1
+}
+
+# DC points on the analog core alone, same instances and seed: cell 0's 16
+# trim codes against the reference with the pedestal off, then the 32 codes
+# around the MSB transitions trimmed and with every trim at mid code
+set mid 0
+for {set i 0} {$i < 15} {incr i} {
+    set mid [expr {$mid | (8 << (4 * $i))}]
+}
+set codes_dc {0}
+for {set k 1} {$k <= 15} {incr k} {
+    lappend codes_dc [expr {64 * $k - 1}] [expr {64 * $k}]
+}
+lappend codes_dc 1023
+
+set segments [list [runs::idle_segment]]
+set warm [dict create cycles 4 unary 0 binary 0 cal_sel 1 cal_bin 1 trims 0 ped 0]
+lappend segments $warm
+for {set code 0} {$code < 16} {incr code} {
+    lappend segments [dict replace $warm trims $code]
+}
+set sweep_first 2
+set hold $runs::dc_hold
+foreach word [list $trims $mid] {
+    lappend segments [dict create cycles 4 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped 1]
+    foreach code $codes_dc {
+        lappend segments [dict create cycles $hold unary [expr {(1 << ($code >> 6)) - 1}] \
+            binary [expr {$code & 63}] cal_sel 0 cal_bin 0 trims $word ped 1]
+    }
+}
+set points [runs::levels calibration_points $segments]
+runs::seed_check $calibration $points
+
+set differences [lrange [runs::segment_levels $points vsense $segments 0] $sweep_first [expr {$sweep_first + 15}]]
+set levels [runs::segment_levels $points vdiff $segments 0]
+set count [llength $codes_dc]
+set trimmed_first [expr {$sweep_first + 17}]
+set untrimmed_first [expr {$trimmed_first + $count + 1}]
+set trimmed [dict create]
+set untrimmed [dict create]
+foreach code $codes_dc value [lrange $levels $trimmed_first [expr {$trimmed_first + $count - 1}]] {
+    dict set trimmed $code $value
+}
+foreach code $codes_dc value [lrange $levels $untrimmed_first [expr {$untrimmed_first + $count - 1}]] {
+    dict set untrimmed $code $value
+}
+
+# Figures
+set errors {}
+foreach code $codes {
+    lappend errors [measure::search_error $differences $code]
+}
+puts "ideal_code = [measure::ideal_code $differences]"
+puts "searched_code_first = [lindex $codes 0]"
+puts "searched_code_restart = [lindex $codes 1]"
+puts "trim_step_mv = [format %.3f [expr {([lindex $differences 0] - [lindex $differences 15]) / 15.0 * 1e3}]]"
+puts "search_cycles = [lindex [lsort -integer $cycles] end]"
+puts "search_error_steps = [format %.3f [lindex [lsort -real $errors] end]]"
+for {set i 0} {$i < 15} {incr i} {
+    lappend cell_codes [runs::cell_code $trims $i]
+}
+puts "# trim codes [join $cell_codes { }]"
+set dnl [measure::dnl_msb $trimmed]
+puts "# dnl after trim [join [lmap value $dnl {format %.3f $value}] { }]"
+puts "dnl_msb_lsb = [format %.4f [expr {abs([measure::worst $dnl])}]]"
+puts "dnl_msb_untrimmed_lsb = [format %.4f [expr {abs([measure::worst [measure::dnl_msb $untrimmed]])}]]"
