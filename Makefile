@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic generated check-generated test signoff clean
+.PHONY: all netlists logic generated check-generated test signoff crossings dc-hold clean
 
 all: netlists logic check-generated
 
@@ -56,6 +56,23 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do \
 		begin=$$(date +%s); signoff run $$config || status=1; \
 		echo "$$config took $$(( $$(date +%s) - begin )) s"; done; exit $$status
+
+# Runs outside CI, recorded in doc/crossings.rst and doc/failures.rst
+
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_cold_rlow ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := trim settle startup stability comparator
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 2 \
+			--out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1; \
+		echo "$$bench $$corner: $$(grep -E '^(row|$$bench )' build/crossings/$$bench-$$corner.log | tr '\n' ' ')"; \
+		done; done
+
+# DC points held twice as long, first sample at tt, against the CI figure
+dc-hold: all
+	KADWELL_DC_HOLD=4 signoff sim signoff/kadwell.toml calibration --corner tt --samples 2 --out build/dc_hold
 
 clean:
 	rm -rf build

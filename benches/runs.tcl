@@ -73,6 +73,12 @@ proc runs::ngspice {deck table} {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} {
             error "runs: [file tail $deck]: $line"
         }
+
+        # A logic image that Icarus cannot load leaves d_cosim running with
+        # no ports, which ngspice only warns about
+        if {[string match "*mismatched XSPICE/co-simulator*" $line]} {
+            error "runs: [file tail $deck]: the logic image did not load"
+        }
     }
     return [measure::read_table [file join $folder $table]]
 }
@@ -149,8 +155,12 @@ namespace eval runs {
     variable restart_time [expr {450e-9 + 2600e-9}]
     variable idle_end 420e-9
 
-    # cycles each DC point is held; its mean is taken over the last 4 ns
+    # Cycles each DC point is held; its mean is taken over the last 4 ns.
+    # KADWELL_DC_HOLD lengthens it for the check that the points have settled.
     variable dc_hold 2
+    if {[info exists ::env(KADWELL_DC_HOLD)]} {
+        set dc_hold $::env(KADWELL_DC_HOLD)
+    }
 }
 
 # Calibration on the core with the logic, codes at 0

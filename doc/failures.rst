@@ -91,6 +91,18 @@ one output the node carries up to 0.36 pF at ff, against the 0.15 pF budget. A
 narrower switch costs headroom at ss, -40 C (its source rises to 1.04 V). The
 row stays on the pending list with this figure.
 
+Output sum after cal_done
+-------------------------
+
+The CI run at 0708124 (whole, schematic) gave an output-sum variation of 3.2 to
+3.9 LSB at every corner, and the first note on it blamed slow pedestals. The
+waveform at tt says otherwise. The cells return at E239.5 and the sum settles
+within 1.1 LSB in 6 ns, then dips by 4.6 LSB about 3 ns after the cal_done
+edge and recovers by 9 ns, which is when the comparator powers down. The
+preamplifier's tail was a 32-unit source on the array's vbp, so switching it
+off kicked the array bias, and the first sample after cal_done caught the dip.
+The comparator now takes its tail current from a bias branch of its own.
+
 DNL after trim at ff
 --------------------
 
