@@ -148,11 +148,11 @@ proc runs::trim_word {table t vdd} {
 }
 
 # Calibration timing: en at 20 ns, start once the bias has settled (start-up
-# takes under 400 ns at every corner), and a second start 20 cycles after
+# takes under 400 ns at every corner), and a second start 6 cycles after
 # cal_done, when the sense nodes have discharged, that searches cell 0 again.
 namespace eval runs {
     variable start_time 450e-9
-    variable restart_time [expr {450e-9 + 2600e-9}]
+    variable restart_time [expr {450e-9 + 2460e-9}]
     variable idle_end 420e-9
 
     # Cycles each DC point is held; its mean is taken over the last 4 ns.
