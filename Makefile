@@ -1,6 +1,7 @@
 # Kadwell build: netlists, logic image, generated bench files, tests, sign-off
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := unit_array binary_array trim_dac steer latch_driver clk_buf bias_gen \
          comp_preamp comp_latch sense_pair out_load
@@ -8,9 +9,9 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic generated check-generated test signoff clean
+.PHONY: all netlists logic generated check-generated test signoff clean layout extract
 
-all: netlists logic check-generated
+all: netlists logic check-generated layout extract
 
 # Leaf netlists from the xschem sheets
 netlists: $(NETLISTS)
@@ -20,6 +21,36 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/spice $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# The unit array drawn in Magic (DRC on the way, area printed); Magic reads and
+# writes only in build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+UNIT_GDS := build/layout/unit_array.gds
+UNIT_MERGED := build/layout/unit_array_merged.spice
+
+layout: $(UNIT_GDS)
+
+$(UNIT_GDS): layout/unit_array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/unit_array.tcl > build/layout/magic.log 2>&1 \
+		|| { cat build/layout/magic.log; exit 1; }
+	@grep -E '^(area|drc errors):' build/layout/magic.log
+	@grep -q '^drc errors: 0$$' build/layout/magic.log
+
+# Its own extraction: Magic's capacitance-only netlist (signoff extract with no
+# own extraction), with each cell's parallel units merged back into one device
+extract: $(UNIT_MERGED)
+
+$(UNIT_MERGED): $(UNIT_GDS) build/spice/unit_array.spice layout/merge_extracted.tcl
+	signoff extract signoff/unit_array.toml unit_array -D own= \
+		--to build/layout/magic --out build/layout/extract
+	tclsh layout/merge_extracted.tcl build/layout/magic/unit_array.spice \
+		build/spice/unit_array.spice $@
+
+# Picture of the drawn array
+doc/unit_array.png: $(UNIT_GDS) layout/unit_array_png.py
+	$(PYTHON_EXE) layout/unit_array_png.py $(UNIT_GDS) \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 # Icarus image that d_cosim loads
 logic: build/logic/kadwell_cosim

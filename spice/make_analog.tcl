@@ -86,8 +86,6 @@ puts "cwire_cal_a cal_a vss 30f"
 puts "cwire_cal_b cal_b vss 30f"
 puts "cwire_ckp ckp vss 60f"
 puts "cwire_ckn ckn vss 60f"
-puts "cwire_vbp vbp vss 100f"
-puts "cwire_vbc vbc vss 100f"
 puts "cwire_pedb pedb vss 30f"
 
 puts ""

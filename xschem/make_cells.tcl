@@ -218,7 +218,8 @@ for {set i 0} {$i < 15} {incr i} {
     fet_at $x [expr {$y + 140}] pfet_01v8_lvt MC$i [list d$i vbc s$i vdd] $cascode_unit $unary_units \
         "long lvt cascode for Rout, binary density"
 }
-tied_dummies {*}[slot 15 3 1100 460] 32
+# the drawn array's ring: two dummy columns and a dummy row above and below
+tied_dummies {*}[slot 15 3 1100 460] 194
 write_sheet
 
 # binary_array

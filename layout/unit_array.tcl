@@ -1,0 +1,346 @@
+# Kadwell unit array, drawn layer by layer in Magic.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/unit_array.tcl
+# from the project's root; writes build/layout/unit_array.mag and .gds and
+# prints the DRC count and the area.
+#
+# Each of the 15 cells has 60 source units (pfet_01v8 0.42/1.5) in four
+# segments of 15. A segment is a tile: a source strip of 15 fingers and, beside
+# it, a cascode strip of 15 fingers (pfet_01v8_lvt 1.68/2). Tiles stand in 4 rows
+# of 15 columns; cell c has column c in rows 0 and 2 and column 14-c in rows 1
+# and 3, so the four segments of every cell are point symmetric about the
+# array's centre and a linear gradient in x or y cancels. Each column has a
+# routing channel on its right with the s and d tracks of its two cells (m3),
+# which run down to the bottom edge, where m2 links join a cell's two columns.
+# The quarter-LSB devices (0.42/6) sit in a row under the tiles, and dummy
+# tiles tied to vdd ring the array.
+
+set out build/layout
+file mkdir $out
+cd $out
+file delete -force unit_array.mag unit_array.gds
+drc off
+load unit_array
+snap internal
+
+# geometry, in um
+set P 2.5                       ;# finger pitch of both strips
+set NF 15                       ;# units in a segment
+set columns 15
+set colpitch 10.2               ;# tile plus its channel
+set trackpitch 1.0              ;# m3 tracks, 0.4 wide, far apart to keep d off s
+
+# port order of the schematic
+set order {vdd vbp vbc}
+for {set i 0} {$i < 15} {incr i} { lappend order s$i }
+for {set i 0} {$i < 15} {incr i} { lappend order d$i }
+
+# a pin: a labelled port on metal at the array's edge
+proc pin {name layer x1 y1 x2 y2} {
+    global order
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    port make [expr {[lsearch $order $name] + 1}]
+}
+
+# paint one layer on a rectangle, in um, offset by the tile origin (ox, oy)
+set ox 0
+set oy 0
+proc rect {layer x1 y1 x2 y2} {
+    global ox oy
+    box [format %.3fum [expr {$ox + $x1}]] [format %.3fum [expr {$oy + $y1}]] \
+        [format %.3fum [expr {$ox + $x2}]] [format %.3fum [expr {$oy + $y2}]]
+    paint $layer
+}
+
+# a rectangle over the x range xs (a pair) from y1 to y2
+proc column {layer xs y1 y2} {
+    rect $layer [lindex $xs 0] $y1 [lindex $xs 1] $y2
+}
+
+# a square contact of side s centred on (x, y)
+proc cut {layer x y {s 0.17}} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# a transistor strip: diffusion x1..x2 from y, n fingers of length l between
+# regions sd long, poly from px1 to px2; returns the region centres
+proc strip {gate x1 x2 y n l sd px1 px2} {
+    rect pdiff $x1 $y $x2 [expr {$y + $n * ($l + $sd) + $sd}]
+    set centres {}
+    for {set k 0} {$k <= $n} {incr k} {
+        set r [expr {$y + $k * ($l + $sd)}]
+        lappend centres [expr {$r + $sd / 2.0}]
+        if {$k < $n} {
+            rect poly $px1 [expr {$r + $sd}] $px2 [expr {$r + $sd + $l}]
+            rect $gate $x1 [expr {$r + $sd}] $x2 [expr {$r + $sd + $l}]
+        }
+    }
+    return $centres
+}
+
+# tile-local x positions: source diffusion at 0, cascode beside it
+set xs {0 0.42}             ;# source diffusion
+set xc {1.42 3.10}          ;# cascode diffusion
+set tap {-1.60 -1.20}       ;# n-tap under the vdd line
+set vddline {-1.16 -0.87}   ;# m1, the whole column
+set sbus {0.77 1.07}        ;# m1 between the strips
+set dbus {3.98 4.27}        ;# m1 right of the cascode
+set sbar {-0.60 -0.30}      ;# poly bars joining the gates
+set cbar {3.40 3.70}
+
+# the strips of one tile; kind is unit, dummy or quarter; returns the centres
+proc strips {kind n} {
+    global xs xc sbar cbar P
+    lassign $xs s1 s2
+    lassign $xc c1 c2
+    if {$kind eq "quarter"} {
+        set rows [strip pfet $s1 $s2 -0.25 1 6 1.0 [lindex $sbar 0] [expr {$s2 + 0.2}]]
+        column poly $sbar 0 [expr {[lindex $rows end] + 0.5}]
+        return $rows
+    }
+    set rows [strip pfet $s1 $s2 -0.25 $n 1.5 1.0 [lindex $sbar 0] [expr {$s2 + 0.2}]]
+    strip pfetlvt $c1 $c2 0 $n 2 0.5 [expr {$c1 - 0.2}] [lindex $cbar 1]
+    column poly $sbar 0 [expr {[lindex $rows end] + 0.5}]
+    column poly $cbar 0 [expr {[lindex $rows end] + 0.5}]
+    return $rows
+}
+
+# diffusion contacts and li straps of the region centred on y; which says
+# what the strap joins: vdd (source side), s (both strips), d (cascode side),
+# all (every region of a dummy, gates too)
+proc strap {y which} {
+    global xs xc tap vddline sbus dbus sbar cbar
+    set y1 [expr {$y - 0.15}]
+    set y2 [expr {$y + 0.15}]
+    set xt [expr {[lindex $tap 0] + 0.2}]
+    set xv [expr {([lindex $vddline 0] + [lindex $vddline 1]) / 2.0}]
+    set cy1 [expr {$y - 0.085}]
+    set cy2 [expr {$y + 0.085}]
+    if {$which in {vdd all quarter}} {
+        rect locali [lindex $tap 0] $y1 [expr {[lindex $xs 1] + 0.08}] $y2
+        cut nsc $xt $y
+        cut mcon $xv $y
+        rect pdc [expr {[lindex $xs 0] + 0.06}] $cy1 [expr {[lindex $xs 1] - 0.06}] $cy2
+    }
+    if {$which eq "all"} {
+        rect locali [lindex $tap 0] $y1 [expr {[lindex $cbar 1] + 0.015}] $y2
+        rect pdc [expr {[lindex $xc 0] + 0.06}] $cy1 [expr {[lindex $xc 1] - 0.06}] $cy2
+        cut pc [expr {([lindex $sbar 0] + [lindex $sbar 1]) / 2.0}] $y
+        cut pc [expr {([lindex $cbar 0] + [lindex $cbar 1]) / 2.0}] $y
+    }
+    if {$which eq "s"} {
+        rect locali [expr {[lindex $xs 0] - 0.08}] $y1 [expr {[lindex $xc 1] + 0.08}] $y2
+        rect pdc [expr {[lindex $xs 0] + 0.06}] $cy1 [expr {[lindex $xs 1] - 0.06}] $cy2
+        rect pdc [expr {[lindex $xc 0] + 0.06}] $cy1 [expr {[lindex $xc 1] - 0.06}] $cy2
+        cut mcon [expr {([lindex $sbus 0] + [lindex $sbus 1]) / 2.0}] $y
+    }
+    if {$which eq "qs"} {
+        rect locali [expr {[lindex $xs 0] - 0.08}] $y1 [lindex $sbus 1] $y2
+        rect pdc [expr {[lindex $xs 0] + 0.06}] $cy1 [expr {[lindex $xs 1] - 0.06}] $cy2
+        cut mcon [expr {([lindex $sbus 0] + [lindex $sbus 1]) / 2.0}] $y
+    }
+    if {$which eq "d"} {
+        rect locali [expr {[lindex $xc 0] - 0.08}] $y1 [lindex $dbus 1] $y2
+        rect pdc [expr {[lindex $xc 0] + 0.06}] $cy1 [expr {[lindex $xc 1] - 0.06}] $cy2
+        cut mcon [expr {([lindex $dbus 0] + [lindex $dbus 1]) / 2.0}] $y
+    }
+}
+
+# gate contact at the top of a bar, up to the trunk at ytrunk (m2)
+proc gate_contact {bar ytop ytrunk} {
+    lassign $bar b1 b2
+    set xm [expr {($b1 + $b2) / 2.0}]
+    rect poly [expr {$b1 - 0.05}] [expr {$ytop + 0.25}] [expr {$b2 + 0.05}] [expr {$ytop + 0.65}]
+    rect poly $b1 [expr {$ytop - 0.1}] $b2 [expr {$ytop + 0.65}]
+    cut pc $xm [expr {$ytop + 0.45}]
+    rect locali [expr {$xm - 0.165}] [expr {$ytop + 0.285}] [expr {$xm + 0.165}] [expr {$ytop + 1.1}]
+    cut mcon $xm [expr {$ytop + 0.955}]
+    rect metal1 $b1 [expr {$ytop + 0.81}] $b2 [expr {$ytrunk + 0.4}]
+    rect via1 [expr {$xm - 0.13}] [expr {$ytrunk + 0.07}] [expr {$xm + 0.13}] [expr {$ytrunk + 0.33}]
+}
+
+# a tile at (x, y): kind unit with its cell's tracks, dummy (n fingers), or
+# quarter; the tile's top, where its gate contacts meet the trunks, is returned
+proc tile {x y kind n {strack ""} {dtrack ""}} {
+    global ox oy P sbus dbus sbar cbar tap NF
+    set ox $x
+    set oy $y
+    set rows [strips $kind $n]
+    set top [expr {[lindex $rows end] + 0.5}]
+    column nsd $tap -0.25 [expr {$top}]
+    switch $kind {
+        dummy {
+            foreach r $rows {
+                strap $r all
+            }
+        }
+        quarter {
+            strap [lindex $rows 0] vdd
+            strap [lindex $rows 1] qs
+            column metal1 $sbus [expr {[lindex $rows 1] - 0.3}] [expr {[lindex $rows 1] + 0.3}]
+            gate_contact $sbar $top [expr {$top + 0.85}]
+            stub $sbus [lindex $rows 1] $strack
+        }
+        unit {
+            set k 0
+            foreach r $rows {
+                if {[incr k] % 2 == 1} {
+                    strap $r vdd
+                    strap $r d
+                } else {
+                    strap $r s
+                }
+            }
+            column metal1 $sbus [expr {[lindex $rows 1] - 0.3}] [expr {[lindex $rows end] + 0.3}]
+            column metal1 $dbus [expr {[lindex $rows 0] - 0.3}] [expr {[lindex $rows end-1] + 0.3}]
+            gate_contact $sbar $top [expr {$top + 0.85}]
+            gate_contact $cbar $top [expr {$top + 1.65}]
+            stub $sbus [expr {[lindex $rows 7] + 1.25}] $strack
+            stub $dbus [expr {[lindex $rows 8] + 1.25}] $dtrack
+        }
+    }
+    return [expr {$oy + $top}]
+}
+
+# an m2 stub from a bus (m1) at y to a track (m3) at tile-local x
+proc stub {bus y track} {
+    lassign $bus b1 b2
+    set xm [expr {($b1 + $b2) / 2.0}]
+    rect metal2 $b1 [expr {$y - 0.2}] [expr {$track + 0.4}] [expr {$y + 0.2}]
+    rect via1 [expr {$xm - 0.13}] [expr {$y - 0.13}] [expr {$xm + 0.13}] [expr {$y + 0.13}]
+    rect via2 [expr {$track + 0.06}] [expr {$y - 0.14}] [expr {$track + 0.34}] [expr {$y + 0.14}]
+}
+
+# placement: cell of the segment in row r (0 at the top) and column c
+proc cell_at {r c} {
+    global columns
+    expr {$r % 2 == 0 ? $c : $columns - 1 - $c}
+}
+
+# tracks in the channel right of column c: s of cell c and of 14-c, then d of
+# c and of 14-c, so that no cell's d track runs beside its own s track
+proc track_x {c cell net} {
+    global trackpitch
+    set j [expr {($net eq "s" ? 0 : 2) + ($cell != $c)}]
+    expr {4.80 + $j * $trackpitch}
+}
+
+# columns: 0 is the left dummy column, 1..15 the cells' columns, 16 the right
+proc col_x {col} {
+    global colpitch
+    expr {2.0 + $col * $colpitch}
+}
+
+# one row of tiles with its bottom near y: kind unit (tile row r), quarter or
+# dummy in the cells' columns, dummies in the two outer ones; returns the
+# top of the cells' tiles, where their gate contacts meet the trunks
+proc tile_row {y kind n {r 0}} {
+    global columns
+    for {set col 0} {$col <= $columns + 1} {incr col} {
+        set c [expr {$col - 1}]
+        if {$kind eq "dummy" || $c < 0 || $c >= $columns} {
+            set top [tile [col_x $col] $y dummy [expr {$kind eq "quarter" ? 3 : $n}]]
+        } elseif {$kind eq "quarter"} {
+            set top [tile [col_x $col] $y quarter 1 [track_x $c $c s]]
+        } else {
+            set cell [cell_at $r $c]
+            set top [tile [col_x $col] $y unit $n [track_x $c $cell s] [track_x $c $cell d]]
+        }
+        if {$col == 1} {
+            set cells_top $top
+        }
+    }
+    return $cells_top
+}
+
+# rows, from the bottom: links, dummy row, quarter row, tile rows 3..0, dummy
+# row; the trunks run 0.85 and 1.65 um over the top of each row with contacts
+set nlinks 28
+set linkpitch 0.8
+set ylinks 1.0
+set ydummy [expr {$ylinks + $nlinks * $linkpitch + 1.25}]
+set y [expr {[tile_row $ydummy dummy 2] + 1.75}]
+set trunks [list [tile_row $y quarter 1]]
+for {set r 3} {$r >= 0} {incr r -1} {
+    lappend trunks [tile_row [expr {[lindex $trunks end] + 3.25}] unit $NF $r]
+}
+set ytop [expr {[tile_row [expr {[lindex $trunks end] + 3.25}] dummy 2] + 0.5}]
+set ox 0
+set oy 0
+
+# extent
+set xleft 0.0
+set xright [expr {[col_x [expr {$columns + 1}]] + 4.5}]
+
+# one n-well over every tile
+rect nwell [expr {[col_x 0] - 1.9}] [expr {$ydummy - 0.55}] [expr {[col_x [expr {$columns + 1}]] + 3.5}] [expr {$ytop + 0.1}]
+
+# vdd: each column's m1 line, joined by an m2 rail over the top
+set yrail [expr {$ytop + 0.5}]
+for {set col 0} {$col <= $columns + 1} {incr col} {
+    set x [col_x $col]
+    rect metal1 [expr {$x + [lindex $vddline 0]}] [expr {$ydummy - 0.4}] [expr {$x + [lindex $vddline 1]}] [expr {$yrail + 1.0}]
+    rect via1 [expr {$x - 1.145}] [expr {$yrail + 0.37}] [expr {$x - 0.885}] [expr {$yrail + 0.63}]
+}
+rect metal2 $xleft $yrail $xright [expr {$yrail + 1.0}]
+
+# vbp and vbc trunks (m2) over each row's top, joined by m3 spines on the left
+set xspine_p 0.3
+set xspine_c 1.0
+foreach t $trunks {
+    rect metal2 $xspine_p [expr {$t + 0.85}] $xright [expr {$t + 1.25}]
+    rect metal2 $xspine_c [expr {$t + 1.65}] $xright [expr {$t + 2.05}]
+    rect via2 [expr {$xspine_p + 0.06}] [expr {$t + 0.91}] [expr {$xspine_p + 0.34}] [expr {$t + 1.19}]
+    rect via2 [expr {$xspine_c + 0.06}] [expr {$t + 1.71}] [expr {$xspine_c + 0.34}] [expr {$t + 1.99}]
+}
+rect metal3 $xspine_p 0 [expr {$xspine_p + 0.4}] [expr {[lindex $trunks end] + 1.25}]
+rect metal3 $xspine_c 0 [expr {$xspine_c + 0.4}] [expr {[lindex $trunks end] + 2.05}]
+
+# s and d tracks (m3) down each channel; a cell's track in column c reaches the
+# bottom edge, its track in column 14-c stops at the m2 link that joins the
+# two. The s links lie below the d links, so no d link runs beside an s link
+# but one.
+set ytracks [expr {[lindex $trunks end] - 1.5}]
+set link 0
+foreach net {s d} {
+    for {set c 0} {$c < $columns} {incr c} {
+        set x0 [col_x [expr {$c + 1}]]
+        foreach cell [lsort -unique [list $c [expr {$columns - 1 - $c}]]] {
+            set x [expr {$x0 + [track_x $c $cell $net]}]
+            if {$cell == $c} {
+                rect metal3 $x 0 [expr {$x + 0.4}] $ytracks
+                pin $net$cell metal3 $x 0 [expr {$x + 0.4}] 0.4
+            } else {
+                set yl [expr {$ylinks + $link * $linkpitch}]
+                incr link
+                rect metal3 $x $yl [expr {$x + 0.4}] $ytracks
+                set xo [expr {[col_x [expr {$cell + 1}]] + [track_x $cell $cell $net]}]
+                rect metal2 [expr {min($x, $xo)}] $yl [expr {max($x, $xo) + 0.4}] [expr {$yl + 0.34}]
+                rect via2 [expr {$x + 0.06}] [expr {$yl + 0.03}] [expr {$x + 0.34}] [expr {$yl + 0.31}]
+                rect via2 [expr {$xo + 0.06}] [expr {$yl + 0.03}] [expr {$xo + 0.34}] [expr {$yl + 0.31}]
+            }
+        }
+    }
+}
+
+# pins: vdd on the top rail, vbp and vbc at the foot of their spines
+pin vdd metal2 $xleft $yrail [expr {$xleft + 1.0}] [expr {$yrail + 1.0}]
+pin vbp metal3 $xspine_p 0 [expr {$xspine_p + 0.4}] 0.4
+pin vbc metal3 $xspine_c 0 [expr {$xspine_c + 0.4}] 0.4
+
+select top cell
+puts "area: [format %.1f [expr {($xright - $xleft) * ($yrail + 1.0)}]] um2 ([format %.2f [expr {$xright - $xleft}]] x [format %.2f [expr {$yrail + 1.0}]] um)"
+drc on
+drc check
+drc catchup
+set count [drc list count total]
+puts "drc errors: $count"
+if {$count > 0} {
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
+    }
+}
+save unit_array
+gds write unit_array
+quit -noprompt
