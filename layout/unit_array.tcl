@@ -26,7 +26,7 @@ snap internal
 set P 2.5                       ;# finger pitch of both strips
 set NF 15                       ;# units in a segment
 set columns 15
-set colpitch 10.2               ;# tile plus its channel
+set colpitch 9.7                ;# tile plus its channel
 set trackpitch 1.0              ;# m3 tracks, 0.4 wide, far apart to keep d off s
 
 # port order of the schematic
@@ -80,14 +80,17 @@ proc strip {gate x1 x2 y n l sd px1 px2} {
 }
 
 # tile-local x positions: source diffusion at 0, cascode beside it
+# The cascode's gate bar lies between the strips, under the s straps, so no d
+# strap crosses the vbc poly that all cells share.
 set xs {0 0.42}             ;# source diffusion
-set xc {1.42 3.10}          ;# cascode diffusion
+set xc {1.56 3.24}          ;# cascode diffusion
 set tap {-1.60 -1.20}       ;# n-tap under the vdd line
 set vddline {-1.16 -0.87}   ;# m1, the whole column
 set sbus {0.77 1.07}        ;# m1 between the strips
-set dbus {3.98 4.27}        ;# m1 right of the cascode
+set dbus {3.44 3.73}        ;# m1 right of the cascode
 set sbar {-0.60 -0.30}      ;# poly bars joining the gates
-set cbar {3.40 3.70}
+set cbar {0.87 1.17}
+set track0 4.26             ;# first track of the channel
 
 # the strips of one tile; kind is unit, dummy or quarter; returns the centres
 proc strips {kind n} {
@@ -100,7 +103,7 @@ proc strips {kind n} {
         return $rows
     }
     set rows [strip pfet $s1 $s2 -0.25 $n 1.5 1.0 [lindex $sbar 0] [expr {$s2 + 0.2}]]
-    strip pfetlvt $c1 $c2 0 $n 2 0.5 [expr {$c1 - 0.2}] [lindex $cbar 1]
+    strip pfetlvt $c1 $c2 0 $n 2 0.5 [lindex $cbar 0] [expr {$c2 + 0.2}]
     column poly $sbar 0 [expr {[lindex $rows end] + 0.5}]
     column poly $cbar 0 [expr {[lindex $rows end] + 0.5}]
     return $rows
@@ -124,7 +127,7 @@ proc strap {y which} {
         rect pdc [expr {[lindex $xs 0] + 0.06}] $cy1 [expr {[lindex $xs 1] - 0.06}] $cy2
     }
     if {$which eq "all"} {
-        rect locali [lindex $tap 0] $y1 [expr {[lindex $cbar 1] + 0.015}] $y2
+        rect locali [lindex $tap 0] $y1 [expr {[lindex $xc 1] + 0.08}] $y2
         rect pdc [expr {[lindex $xc 0] + 0.06}] $cy1 [expr {[lindex $xc 1] - 0.06}] $cy2
         cut pc [expr {([lindex $sbar 0] + [lindex $sbar 1]) / 2.0}] $y
         cut pc [expr {([lindex $cbar 0] + [lindex $cbar 1]) / 2.0}] $y
@@ -221,9 +224,9 @@ proc cell_at {r c} {
 # tracks in the channel right of column c: s of cell c and of 14-c, then d of
 # c and of 14-c, so that no cell's d track runs beside its own s track
 proc track_x {c cell net} {
-    global trackpitch
+    global trackpitch track0
     set j [expr {($net eq "s" ? 0 : 2) + ($cell != $c)}]
-    expr {4.80 + $j * $trackpitch}
+    expr {$track0 + $j * $trackpitch}
 }
 
 # columns: 0 is the left dummy column, 1..15 the cells' columns, 16 the right
@@ -271,7 +274,7 @@ set oy 0
 
 # extent
 set xleft 0.0
-set xright [expr {[col_x [expr {$columns + 1}]] + 4.5}]
+set xright [expr {[col_x [expr {$columns + 1}]] + 4.0}]
 
 # one n-well over every tile
 rect nwell [expr {[col_x 0] - 1.9}] [expr {$ydummy - 0.55}] [expr {[col_x [expr {$columns + 1}]] + 3.5}] [expr {$ytop + 0.1}]
