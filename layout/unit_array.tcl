@@ -79,8 +79,7 @@ proc strip {gate x1 x2 y n l sd px1 px2} {
     return $centres
 }
 
-# tile-local x positions: source diffusion at 0, cascode beside it
-# The cascode's gate bar lies between the strips, under the s straps, so no d
+# tile-local x positions: source diffusion at 0, cascode beside it. The cascode's gate bar lies between the strips, under the s straps, so no d
 # strap crosses the vbc poly that all cells share.
 set xs {0 0.42}             ;# source diffusion
 set xc {1.56 3.24}          ;# cascode diffusion
@@ -120,7 +119,7 @@ proc strap {y which} {
     set xv [expr {([lindex $vddline 0] + [lindex $vddline 1]) / 2.0}]
     set cy1 [expr {$y - 0.085}]
     set cy2 [expr {$y + 0.085}]
-    if {$which in {vdd all quarter}} {
+    if {$which in {vdd all}} {
         rect locali [lindex $tap 0] $y1 [expr {[lindex $xs 1] + 0.08}] $y2
         cut nsc $xt $y
         cut mcon $xv $y
@@ -166,12 +165,12 @@ proc gate_contact {bar ytop ytrunk} {
 # a tile at (x, y): kind unit with its cell's tracks, dummy (n fingers), or
 # quarter; the tile's top, where its gate contacts meet the trunks, is returned
 proc tile {x y kind n {strack ""} {dtrack ""}} {
-    global ox oy P sbus dbus sbar cbar tap NF
+    global ox oy sbus dbus sbar cbar tap
     set ox $x
     set oy $y
     set rows [strips $kind $n]
     set top [expr {[lindex $rows end] + 0.5}]
-    column nsd $tap -0.25 [expr {$top}]
+    column nsd $tap -0.25 $top
     switch $kind {
         dummy {
             foreach r $rows {
