@@ -70,7 +70,7 @@ for {set j 0} {$j < 3} {incr j} {
 puts ""
 puts "* Sense pair and comparator"
 puts "xsense cal_a cal_b vss sense_pair"
-puts "xpreamp vdd vss vbp comp_en comp_az cal_b cal_a latch_p latch_n comp_preamp"
+puts "xpreamp vdd vss comp_en comp_az cal_b cal_a latch_p latch_n comp_preamp"
 puts "xlatch vdd vss comp_en comp_fire latch_p latch_n comp_out comp_latch"
 
 puts ""
