@@ -76,7 +76,8 @@ proc runs::ngspice {deck table} {
 
         # A logic image that Icarus cannot load leaves d_cosim running with
         # no ports, which ngspice only warns about
-        if {[string match "*mismatched XSPICE/co-simulator*" $line]} {
+        if {[string match "*mismatched XSPICE/co-simulator*" $line]
+                || [string match "*Unable to open input file*" $line]} {
             error "runs: [file tail $deck]: the logic image did not load"
         }
     }
