@@ -241,4 +241,18 @@ proc measure::glitch_area {times values t0 t1 final} {
     return [measure::area $times $values $t0 $t1 $final 1]
 }
 
+# Largest |v - final| over [t0, t1], end points interpolated.
+proc measure::peak_deviation {times values t0 t1 final} {
+    if {$t1 <= $t0} {
+        error "measure: empty window $t0 to $t1"
+    }
+    set peak [expr {abs([measure::sample $times $values $t0] - $final)}]
+    foreach t $times v $values {
+        if {$t > $t0 && $t < $t1 && abs($v - $final) > $peak} {
+            set peak [expr {abs($v - $final)}]
+        }
+    }
+    return [expr {max($peak, abs([measure::sample $times $values $t1] - $final))}]
+}
+
 package provide measure 1.0

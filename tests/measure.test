@@ -173,6 +173,36 @@ test glitch-crossing "a lobe that crosses the final value is split at the crossi
 
 # Spread and worst
 
+test peak-known "the peak deviation is the larger lobe, by magnitude" -body {
+    set peak [measure::peak_deviation [measure::column $glitch time] [measure::column $glitch vdiff] 0 20e-9 0.5]
+    near $peak 0.1 1e-9
+} -result 1
+
+test peak-negative "a negative lobe larger than the positive one wins" -body {
+    measure::peak_deviation {0 1 2 3 4} {0 0.2 0 -0.3 0} 0 4 0
+} -result 0.3
+
+test peak-order "the peak does not depend on which lobe comes first" -body {
+    measure::peak_deviation {0 1 2 3 4} {0 -0.3 0 0.2 0} 0 4 0
+} -result 0.3
+
+test peak-window "a window holding the smaller lobe sees only it" -body {
+    set peak [measure::peak_deviation [measure::column $glitch time] [measure::column $glitch vdiff] 13e-9 20e-9 0.5]
+    near $peak 0.04 1e-9
+} -result 1
+
+test peak-edge "a window ending inside a lobe interpolates its edge" -body {
+    measure::peak_deviation {0 1 2} {0 0 1} 0 1.5 0
+} -result 0.5
+
+test peak-empty "an empty window is refused" -body {
+    measure::peak_deviation {0 1 2} {0 0 1} 1.5 1.5 0
+} -returnCodes error -match glob -result "measure: empty window*"
+
+test peak-outside "a window past the waveform is refused" -body {
+    measure::peak_deviation {0 1 2} {0 0 1} 1 3 0
+} -returnCodes error -match glob -result "measure: time * lies outside the waveform"
+
 test spread-order "spread is the same in both orders" -body {
     list [measure::spread {0.2 -0.3 0.9}] [measure::spread {0.9 0.2 -0.3}]
 } -result {1.2 1.2}
