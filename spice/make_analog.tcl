@@ -24,8 +24,9 @@ for {set first 7} {$first < [llength $ports]} {incr first 12} {
 
 puts ""
 puts "* Bias and clock"
-puts "xbias vdd vss en iref vbp vbc bias_gen"
-puts "xclock vdd vss clk ckp ckn clk_buf"
+# The replica's gate pin closes the vbp loop here, so the stability bench can open it
+puts "xbias vdd vss en iref vbp vbp vbc bias_gen"
+puts "xclock vdd vss clk ck clk_buf"
 
 puts ""
 puts "* Sources and cascodes"
@@ -34,7 +35,7 @@ puts "xbinary vdd vbp vbc [join [range b 6] { }] cal_b binary_array"
 
 puts ""
 puts "* Trim DACs and the pedestal latch"
-puts "xpedestal vdd vss ckp ckn ped_on vss pedb pedestal_off pedestal_cal latch_driver"
+puts "xpedestal vdd vss ck ped_on vss pedb pedestal_off pedestal_cal latch_driver"
 for {set i 0} {$i < 15} {incr i} {
     set bits {}
     for {set b 0} {$b < 4} {incr b} {
@@ -46,14 +47,14 @@ for {set i 0} {$i < 15} {incr i} {
 puts ""
 puts "* Unary drivers and switches"
 for {set i 0} {$i < 15} {incr i} {
-    puts "xdriver$i vdd vss ckp ckn d_unary$i cal_sel$i gp$i gn$i gc$i latch_driver"
+    puts "xdriver$i vdd vss ck d_unary$i cal_sel$i gp$i gn$i gc$i latch_driver"
     puts "xsteer$i vdd d$i gp$i gn$i gc$i outp outn cal_a steer"
 }
 
 puts ""
 puts "* Binary drivers and switches"
 for {set k 0} {$k < 6} {incr k} {
-    puts "xdriver_bin$k vdd vss ckp ckn d_bin$k cal_bin gpb$k gnb$k gcb$k latch_driver"
+    puts "xdriver_bin$k vdd vss ck d_bin$k cal_bin gpb$k gnb$k gcb$k latch_driver"
     puts "xsteer_bin$k vdd b$k gpb$k gnb$k gcb$k outp outn cal_b steer"
 }
 
@@ -84,8 +85,7 @@ puts "cwire_outp outp vss 50f"
 puts "cwire_outn outn vss 50f"
 puts "cwire_cal_a cal_a vss 30f"
 puts "cwire_cal_b cal_b vss 30f"
-puts "cwire_ckp ckp vss 60f"
-puts "cwire_ckn ckn vss 60f"
+puts "cwire_ck ck vss 60f"
 puts "cwire_vbp vbp vss 100f"
 puts "cwire_vbc vbc vss 100f"
 puts "cwire_pedb pedb vss 30f"

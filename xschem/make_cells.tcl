@@ -180,15 +180,11 @@ proc res {name nets W L note} {
 
 
 # gates of the clock buffer
-proc inverter {name a y wn wp note {lp 0.15}} {
-    fet pfet_01v8 MP$name [list $y $a vdd vdd] $wp $lp $note
-    fet nfet_01v8 MN$name [list $y $a vss vss] $wn 0.15 $note
+proc inverter {name a y wn wp note {length 0.15}} {
+    fet pfet_01v8 MP$name [list $y $a vdd vdd] $wp $length $note
+    fet nfet_01v8 MN$name [list $y $a vss vss] $wn $length $note
 }
 
-proc gate_pass {name a y on_high on_low note {wn 0.42} {wp 0.42}} {
-    fet nfet_01v8 MN$name [list $y $on_high $a vss] $wn 0.15 $note
-    fet pfet_01v8 MP$name [list $y $on_low $a vdd] $wp 0.15 $note
-}
 
 
 
@@ -255,22 +251,18 @@ write_sheet
 # clk_buf
 set final_wn 4
 
-grid_sheet clk_buf "Two phase clock buffer" \
-    iopin vdd iopin vss ipin clk opin ckp opin ckn
-set half_w [expr {$final_wn / 2.0}]
-set quarter_w [expr {$final_wn / 4.0}]
-set double_w [expr {2 * $final_wn}]
-set drive "drives 22 latch drivers and the wire"
-set fanout "fanout of about three"
-set link "weak cross link pulls the two edges together"
+grid_sheet clk_buf "Latch pulse generator: ck is high for three slow inverter delays after each falling clk edge" \
+    iopin vdd iopin vss ipin clk opin ck
+set slow "L 0.5 inverter, one third of the pulse width"
 inverter 1 clk c1 0.84 1.68 "small input load on the clock pin"
-inverter 2 c1 c2 2 4 $fanout
-inverter 3P c2 c3 $half_w $final_wn $fanout
-inverter 4P c3 ckp $final_wn $double_w $drive
-gate_pass 3N c2 c3n vdd vss "always on, matches one inverter delay" $half_w $half_w
-inverter 4N c3n ckn $final_wn $double_w $drive
-inverter XP ckp ckn $quarter_w $half_w $link
-inverter XN ckn ckp $quarter_w $half_w $link
+inverter D1 c1 e1 0.42 0.42 $slow 0.5
+inverter D2 e1 e2 0.42 0.42 $slow 0.5
+inverter D3 e2 e3 0.42 0.42 $slow 0.5
+fet pfet_01v8 MPNA {pb c1 vdd vdd} 2 0.15 "NAND of clk low and clk high three delays ago"
+fet pfet_01v8 MPNB {pb e3 vdd vdd} 2 0.15 "NAND pull-up, matched"
+fet nfet_01v8 MNNA {pb c1 px vss} 2 0.15 "NAND pull-down, upper"
+fet nfet_01v8 MNNB {px e3 vss vss} 2 0.15 "NAND pull-down, lower"
+inverter O pb ck $final_wn [expr {2 * $final_wn}] "drives the 22 latch write gates and the wire"
 write_sheet
 
 # sense_pair
