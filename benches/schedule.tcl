@@ -90,6 +90,7 @@ namespace eval schedule {
     variable settle_codes {0 1023 0 511 512 511 512}
     variable settle_cycles 6
     variable settle_trim 7
+    variable feedthrough_cycles 3
 }
 
 # Settle events as {cycle code}: the data moves just after rising edge n and the
@@ -125,4 +126,14 @@ proc schedule::sine_codes {{count 8192}} {
         lappend codes [expr {min(1023, max(0, $code))}]
     }
     return $codes
+}
+
+# stopped-clock run: the clock stops high, then low, each time in mid phase so
+# the waveform stays continuous; the code changes once inside each stop
+namespace eval schedule {
+    variable stop_high {607e-9 2607e-9}
+    variable stop_low {2802e-9 4802e-9}
+    variable stop_codes {682 341 682}
+    variable stop_changes {1600e-9 3800e-9}
+    variable stop_end 5000e-9
 }

@@ -42,10 +42,34 @@ foreach step $steps {
         lappend glitch [measure::glitch_area $times $vdiff $begin $period_end $final]
     }
 }
+
+# Clock feedthrough: the last cycles of every hold at either end of the scale,
+# against that hold's settled level
+set feedthrough {0 {} 1023 {}}
+set window [expr {$schedule::feedthrough_cycles * $schedule::period}]
+foreach step $steps {
+    lassign $step from to begin end final
+    if {[dict exists $feedthrough $to]} {
+        set peak [measure::peak_deviation $times $vdiff [expr {$end - $window}] [expr {$end - 0.5e-9}] $final]
+        dict lappend feedthrough $to [expr {$peak / $lsb}]
+    }
+}
+
 if {[llength $fullscale] == 0 || [llength $carry] == 0} {
     puts stderr "settle: the sequence holds no full-scale step or carry"
     exit 1
 }
+dict for {code peaks} $feedthrough {
+    if {[llength $peaks] == 0} {
+        puts stderr "settle: the sequence never holds code $code"
+        exit 1
+    }
+}
 puts "settle_fullscale_ns = [format %.3f [expr {[lindex [lsort -real $fullscale] end] * 1e9}]]"
 puts "settle_midscale_ns = [format %.3f [expr {[lindex [lsort -real $carry] end] * 1e9}]]"
 puts "glitch_pvs = [format %.3f [expr {[lindex [lsort -real $glitch] end] * 1e12}]]"
+set zero [lindex [lsort -real [dict get $feedthrough 0]] end]
+set full [lindex [lsort -real [dict get $feedthrough 1023]] end]
+puts "feedthrough_zero_lsb = [format %.3f $zero]"
+puts "feedthrough_full_lsb = [format %.3f $full]"
+puts "feedthrough_lsb = [format %.3f [expr {max($zero, $full)}]]"
