@@ -3,6 +3,7 @@
 #   tclsh make_stimulus.tcl whole > whole_stimulus.spice
 #   tclsh make_stimulus.tcl settle > settle_stimulus.spice
 #   tclsh make_stimulus.tcl startup > startup_stimulus.spice
+#   tclsh make_stimulus.tcl stopped_clock > stopped_clock_stimulus.spice
 
 source [file join [file dirname [info script]] schedule.tcl]
 source [file join [file dirname [info script]] stimulus.tcl]
@@ -37,8 +38,27 @@ switch -- [lindex $argv 0] {
         }
         puts [idle_calibration]
     }
+    stopped_clock {
+        lassign $schedule::stop_high high_begin high_end
+        lassign $schedule::stop_low low_begin low_end
+        puts "* Clock held high, then low, in two stops"
+        puts "vpulse clk_pulse 0 pulse(0 {vdd} 5n 0.2n 0.2n 4.8n 10n)"
+        puts [format "bclk clk_source 0 v = (time > %gn && time < %gn) ? {vdd} : ((time > %gn && time < %gn) ? 0 : v(clk_pulse))" \
+            [expr {$high_begin * 1e9}] [expr {$high_end * 1e9}] [expr {$low_begin * 1e9}] [expr {$low_end * 1e9}]]
+        puts "rclk clk_source clk 50"
+        puts "* Driver inputs, changed inside each stop"
+        set unary {}
+        set binary {}
+        foreach code $schedule::stop_codes t [list 1e-9 {*}$schedule::stop_changes] {
+            lappend unary [list $t [expr {(1 << ($code >> 6)) - 1}]]
+            lappend binary [list $t [expr {$code & 63}]]
+        }
+        puts [bit_sources $unary d_unary 15]
+        puts [bit_sources $binary d_bin 6]
+        puts [idle_calibration]
+    }
     default {
-        puts stderr "usage: make_stimulus.tcl whole|settle|startup"
+        puts stderr "usage: make_stimulus.tcl whole|settle|startup|stopped_clock"
         exit 1
     }
 }
