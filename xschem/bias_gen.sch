@@ -48,7 +48,7 @@ T {cascode diode, 1.68/1.2 at 20 uA:
 nine times the array cascode's
 current density. Its extra Vsg
 leaves each source 0.34 V at -40 C
-and 0.47 V at 125 C (ss, 1.7 V),
+and 0.46 V at 125 C (ss, 1.7 V),
 about 0.1 V over saturation} -560 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -60 0 0 {name=MCD model=pfet_01v8_lvt W=1.68 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -280 -90 -280 -120 {lab=vdd}

@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {Current steering switches} -160 -300 0 0 0.5 0.5 {}
+T {Current steering switches} -160 -360 0 0 0.5 0.5 {}
 T {The cascode drain (in) goes to outp, outn or the calibration node.
 The gate low level is vss, so the on switch stays in saturation only
-while the output stays below the switch threshold: L = 0.7 um raises
-the lvt threshold enough for the 0.6 V top of the swing at 125 C.} -160 -250 0 0 0.2 0.2 {}
+while the output stays below the switch threshold. L = 0.7 um raises
+the lvt threshold, which keeps it saturated over the whole swing at
+-40 C but only up to about 0.5 V at 125 C (ss, resistors high).} -160 -310 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -140 -120 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 20 -160 3 0 {name=p2 lab=in}
 C {devices/ipin.sym} -120 0 0 0 {name=p3 lab=gp}
@@ -29,7 +30,7 @@ N 20 0 60 0 {lab=vdd}
 C {devices/lab_pin.sym} 60 0 0 1 {name=l2 sig_type=std_logic lab=vdd}
 N 20 30 20 120 {lab=outp}
 T {12/0.7, two fingers:
-source near 1.0 V at
+source at 1.07 V at
 -40 C, drain and gate
 charge kept small} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=MOUTN model=pfet_01v8_lvt W=12 L=0.7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
