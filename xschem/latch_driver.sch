@@ -6,7 +6,7 @@ S {}
 E {}
 T {Crossing-point latched switch driver} -400 -420 0 0 0.5 0.5 {}
 T {ck is a short pulse after each falling clock edge. It writes d into the static latch q/qb and cal into the
-static latch c, so a clock edge with unchanged inputs moves no output. gp and gn rise only once the other
+static latch c/gc, so a clock edge with unchanged inputs moves no output. gp and gn rise only once the other
 has fallen, so the pair crosses low and the two steering switches are never off together. cal high turns
 gp and gn off and gc on. The gate low level is vss.} -400 -370 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=vdd}
@@ -39,10 +39,10 @@ N -80 -100 0 -100 {lab=db}
 N 0 -100 0 380 {lab=db}
 N 0 380 580 380 {lab=db}
 T {latch inverters: 0.84 pull-up so the
-rising node is quick, 1 um pull-down
+rising node is quick, 2 um pull-down
 holds the low node against the ck kick} 140 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -160 0 0 {name=MLPB model=pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -40 0 0 {name=MLNB model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -40 0 0 {name=MLNB model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 200 -160 220 -160 {lab=q}
 N 200 -40 220 -40 {lab=q}
 N 200 -160 200 -40 {lab=q}
@@ -63,7 +63,7 @@ N 340 -100 340 100 {lab=qb}
 N 340 100 340 150 {lab=qb}
 N 340 100 760 100 {lab=qb}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -160 0 0 {name=MLPQ model=pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -40 0 0 {name=MLNQ model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -40 0 0 {name=MLNQ model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 460 -160 480 -160 {lab=qb}
 N 460 -40 480 -40 {lab=qb}
 N 460 -160 460 -100 {lab=qb}
@@ -84,11 +84,11 @@ N 600 60 200 60 {lab=q}
 N 600 60 640 60 {lab=q}
 N 640 60 640 150 {lab=q}
 N 600 -100 860 -100 {lab=q}
-T {write stacks: 1.5/0.15, clock
-device next to the latch node,
+T {write stacks: clock device 1/0.15
+next to the latch node, data 1.5/0.15,
 so a data edge while ck is low
 shares no charge with q or qb} 120 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 180 0 0 {name=MCKB model=nfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 180 0 0 {name=MCKB model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=MSET model=nfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 260 180 300 180 {lab=ck}
 C {devices/lab_pin.sym} 260 180 0 0 {name=l13 sig_type=std_logic lab=ck}
@@ -101,7 +101,7 @@ N 340 300 380 300 {lab=vss}
 C {devices/lab_pin.sym} 380 300 0 1 {name=l16 sig_type=std_logic lab=vss}
 N 340 330 340 360 {lab=vss}
 C {devices/lab_pin.sym} 340 360 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 620 180 0 0 {name=MCKQ model=nfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 180 0 0 {name=MCKQ model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 620 300 0 0 {name=MRST model=nfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 560 180 600 180 {lab=ck}
 C {devices/lab_pin.sym} 560 180 0 0 {name=l18 sig_type=std_logic lab=ck}
@@ -220,7 +220,8 @@ N -80 690 -80 720 {lab=vss}
 C {devices/lab_pin.sym} -80 720 0 0 {name=l48 sig_type=std_logic lab=vss}
 N -80 600 120 600 {lab=c}
 N 120 600 260 600 {lab=c}
-T {pass gate, minimum} 140 690 0 0 0.2 0.2 {}
+T {writes c low when
+cal is low} 140 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 640 0 0 {name=MPASS model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 120 600 120 610 {lab=c}
 N 40 640 80 640 {lab=ck}
@@ -228,10 +229,42 @@ C {devices/lab_pin.sym} 40 640 0 0 {name=l49 sig_type=std_logic lab=ck}
 N 120 640 160 640 {lab=vss}
 C {devices/lab_pin.sym} 160 640 0 1 {name=l50 sig_type=std_logic lab=vss}
 N 120 670 120 740 {lab=cal}
-N -400 740 120 740 {lab=cal}
-T {gc stage: drives the cal switch
-gate, strong pull-down} 360 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 540 0 0 {name=MGCP model=pfet_01v8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+N -400 740 -40 740 {lab=cal}
+N -40 740 120 740 {lab=cal}
+N -40 740 -40 820 {lab=cal}
+T {cal inverter: 1.5 pull-down,
+it sinks the gc write current} -260 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MICP model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=MICN model=nfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+N -40 820 -20 820 {lab=cal}
+N -40 940 -20 940 {lab=cal}
+N -40 820 -40 940 {lab=cal}
+N 20 790 20 760 {lab=vdd}
+C {devices/lab_pin.sym} 20 760 0 1 {name=l55 sig_type=std_logic lab=vdd}
+N 20 820 60 820 {lab=vdd}
+C {devices/lab_pin.sym} 60 820 0 1 {name=l56 sig_type=std_logic lab=vdd}
+N 20 850 20 880 {lab=calb}
+N 20 880 20 910 {lab=calb}
+N 20 940 60 940 {lab=vss}
+C {devices/lab_pin.sym} 60 940 0 1 {name=l57 sig_type=std_logic lab=vss}
+N 20 970 20 1000 {lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l58 sig_type=std_logic lab=vss}
+N 20 880 560 880 {lab=calb}
+T {writes gc low when cal is high: an
+NMOS pass only passes a low well, so
+each side of the cal latch is written
+low by its own pass gate} 620 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 820 0 0 {name=MPASSB model=nfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+N 560 760 560 790 {lab=gc}
+N 560 850 560 880 {lab=calb}
+N 480 820 520 820 {lab=ck}
+C {devices/lab_pin.sym} 480 820 0 0 {name=l59 sig_type=std_logic lab=ck}
+N 560 820 600 820 {lab=vss}
+C {devices/lab_pin.sym} 600 820 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {gc stage: strong pull-down for the
+cal switch gate, weak pull-up that
+the gc write overpowers} 360 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 540 0 0 {name=MGCP model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 660 0 0 {name=MGCN model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 260 540 280 540 {lab=c}
 N 260 660 280 660 {lab=c}
@@ -249,4 +282,5 @@ N 320 690 320 720 {lab=vss}
 C {devices/lab_pin.sym} 320 720 0 0 {name=l54 sig_type=std_logic lab=vss}
 N 320 600 480 600 {lab=gc}
 N 480 600 480 760 {lab=gc}
-N 480 760 1300 760 {lab=gc}
+N 480 760 560 760 {lab=gc}
+N 560 760 1300 760 {lab=gc}
