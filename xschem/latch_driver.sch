@@ -262,9 +262,9 @@ C {devices/lab_pin.sym} 480 820 0 0 {name=l59 sig_type=std_logic lab=ck}
 N 560 820 600 820 {lab=vss}
 C {devices/lab_pin.sym} 600 820 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {gc stage: strong pull-down for the
-cal switch gate, weak pull-up that
-the gc write overpowers} 360 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 540 0 0 {name=MGCP model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+cal switch gate; the 0.84 pull-up is
+half the gc write stack} 360 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 540 0 0 {name=MGCP model=pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 660 0 0 {name=MGCN model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 260 540 280 540 {lab=c}
 N 260 660 280 660 {lab=c}
