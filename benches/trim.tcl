@@ -21,7 +21,7 @@ set lines [list \
     [bit_sources $events t 4] \
     "vpedb pedb 0 pwl(0 {vdd} [format %.6gn [expr {$ped_time * 1e9}]] {vdd} [format %.6gn [expr {$ped_time * 1e9 + 0.2}]] 0)" \
     "" \
-    "xbias vdd vss en iref vbp vbc bias_gen" \
+    "xbias vdd vss en iref vbp vbp vbc bias_gen" \
     "xunits vdd vbp vbc s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 d0 drest drest drest drest drest drest drest drest drest drest drest drest drest drest unit_array" \
     "xbinary vdd vbp vbc drest drest drest drest drest drest drest binary_array" \
     "xtrim vdd vss vbp t0 t1 t2 t3 pedb s0 trim_dac" \

@@ -126,3 +126,118 @@ names the test or run that covers it. A row whose run is not built yet says so.
        pedestal, output resistance).
      - dnl bench, model_agreement (model not built yet, listed in
        signoff/pending)
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed from the waveforms of a fresh-clone CI run and
+from DC runs of the core (R14 to R20), the revised plan was read again (R21 to
+R25), and the settle waveforms were read once more (R26). The figures in the
+last column come from the runs named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - output_sum read 3.2 to 3.9 LSB at every corner. The preamplifier's tail
+       was a 32-unit source on the array's vbp, so its power-down 3 ns after
+       cal_done kicked the array bias.
+     - high
+     - The comparator has a bias branch of its own (an lvt diode and a
+       res_high_po, switched by comp_en) and no vbp port.
+     - whole bench, output_sum at every corner
+   * - R15
+     - settle_fullscale took 13.0 ns at ss, 1.7 V, 125 C, because the
+       switches' wells sat on vdd and the cascodes left saturation.
+     - high
+     - SWITCH_FIX
+     - settle bench at ss, -40 C and 125 C; crossing runs in doc/crossings.rst
+   * - R16
+     - dnl_msb reached 0.512 LSB in one ff sample, from the comparator's
+       residual offset (latch offset over a preamplifier gain of 4.5).
+     - high
+     - Two offset-stored stages ahead of the StrongARM, an lvt PMOS pair of
+       gain about 4.5 and an NMOS lvt pair of gain about 6 (20 to 26 at tt, 14
+       to 22 at ff, 125 C). One fixed seed still leaves up to 1.95 mV at ff,
+       because the latch's firing kick undoes part of the second stage's
+       stored offset. This stays open.
+     - comparator bench, comp_offset_mv (project row, five seeds at every
+       corner, listed in signoff/pending); calibration bench, dnl_msb
+   * - R17
+     - CI took 73 minutes for sign-off alone, a third of it the search bench and
+       its fault.
+     - high
+     - The search rows ride on the calibration bench, the trim fault on a short
+       trim bench, and a calibration starts once the bias has settled with its
+       restart six cycles after cal_done.
+     - each configuration's time printed by .ci/run
+   * - R18
+     - The leaf sheets were typed out as grids with a label on every pin.
+     - medium
+     - trim_dac, steer, latch_driver, bias_gen, comp_preamp and comp_latch
+       are drawn sheets with wires in signal-flow order. The generator keeps
+       the regular arrays and the three small sheets (clk_buf, sense_pair,
+       out_load) still to be drawn.
+     - reading each sheet as rendered by xschem
+   * - R19
+     - The bias generator drew about 400 uA, used res_xhigh_po, and had no
+       stability run for its loops.
+     - medium
+     - BIAS_FIX
+     - stability bench, bias_stability at every corner; startup and power
+       benches
+   * - R20
+     - With the clock stopped the dynamic drivers let their held bits leak.
+     - low
+     - Static latches in the drivers (R26).
+     - stopped-clock run (make stopped-clock), recorded in doc/failures.rst
+   * - R21
+     - The revised bench table still needed three waves of 14 to 16 minute
+       runs on eight cores.
+     - high
+     - As R17, and the CI bar is 50 minutes with each configuration's time
+       printed.
+     - each configuration's time printed by .ci/run
+   * - R22
+     - model_agreement would have taken cell parameters from another deck,
+       which draws other mismatch.
+     - high
+     - The calibration bench is to measure each cell's base current, trim
+       steps, pedestal and output resistance in its own analog-only deck.
+     - calibration bench, model_agreement (the model is not built yet, listed
+       in signoff/pending)
+   * - R23
+     - Switch wells tied to their common source put the switch in triode
+       above 0.28 V at ss, 125 C, so 15 common nodes would load the output.
+     - high
+     - SWITCH_FIX_23
+     - settle bench at ss, both temperatures; crossing runs
+   * - R24
+     - One preamplifier stage cannot give a gain of 20 with its drains low
+       enough at ff, 125 C and a 0.41 V input.
+     - medium
+     - Two stages as in R16, the first with 0.25 V of drain headroom at
+       ff, 125 C with a 0.41 V input.
+     - comparator bench at both ends of the sense common mode, every corner;
+       crossing runs
+   * - R25
+     - The largest code number under the reference as the ideal code is blind
+       to a wrong trim-bit weight.
+     - medium
+     - The ideal code is the one whose current is the largest not above the
+       reference, and search_error is the distance in steps of current.
+     - calibration bench, search_error; trim bench, trim_steps (project row)
+       and the trim_bits_swapped fault; measurement tests
+   * - R26
+     - Every clock edge moved the outputs by up to 0.41 LSB with no code
+       change, from charge injected into the dynamic driver nodes.
+     - high
+     - DRIVER_FIX
+     - settle bench, feedthrough (project row, at most 0.1 LSB at every
+       corner)
