@@ -156,7 +156,11 @@ last column come from the runs named in the README's results table.
      - settle_fullscale took 13.0 ns at ss, 1.7 V, 125 C, because the
        switches' wells sat on vdd and the cascodes left saturation.
      - high
-     - SWITCH_FIX
+     - The switches are lvt 12/0.7 with their wells on vdd and the wide-swing
+       bias was retuned. Full-scale settling is 6.4 ns at -40 C but still
+       9.1 to 9.3 ns at 125 C, where the on switch leaves saturation at the top
+       of the swing. Four attempts are recorded in doc/failures.rst, and the
+       row stays open.
      - settle bench at ss, -40 C and 125 C; crossing runs in doc/crossings.rst
    * - R16
      - dnl_msb reached 0.512 LSB in one ff sample, from the comparator's
@@ -189,7 +193,10 @@ last column come from the runs named in the README's results table.
      - The bias generator drew about 400 uA, used res_xhigh_po, and had no
        stability run for its loops.
      - medium
-     - BIAS_FIX
+     - Three NMOS mirrors and a 32-unit replica of the source under its own
+       cascode set vbp, and a cascode diode at nine times the array's current
+       density sets vbc. No resistors, 12 devices, about 71 uA. The replica
+       loop is opened at its own pin (vbp_fb) for the stability bench.
      - stability bench, bias_stability at every corner; startup and power
        benches
    * - R20
@@ -216,7 +223,11 @@ last column come from the runs named in the README's results table.
      - Switch wells tied to their common source put the switch in triode
        above 0.28 V at ss, 125 C, so 15 common nodes would load the output.
      - high
-     - SWITCH_FIX_23
+     - No tied wells, so no well capacitance follows the output. A shared
+       gate-low rail that tracks the lvt threshold was estimated to need more
+       than 80 pF to hold the switch gates against each step's 1.3 pC of gate
+       charge, and was not built. The output carries 0.13 pF at ss, -40 C but
+       0.53 pF at ss, 125 C. This stays open with R15.
      - settle bench at ss, both temperatures; crossing runs
    * - R24
      - One preamplifier stage cannot give a gain of 20 with its drains low
@@ -238,6 +249,10 @@ last column come from the runs named in the README's results table.
      - Every clock edge moved the outputs by up to 0.41 LSB with no code
        change, from charge injected into the dynamic driver nodes.
      - high
-     - DRIVER_FIX
+     - The latch driver is a static latch written by a short pulse after
+       each falling clock edge, with matched output stages whose pull-ups wait
+       for the other side to fall, so the switch gates cross low. The cal
+       input has a static latch of its own. Feedthrough is below 0.1 LSB on
+       the schematic array and 0.09 to 0.12 LSB on the extracted one.
      - settle bench, feedthrough (project row, at most 0.1 LSB at every
        corner)

@@ -101,7 +101,10 @@ within 1.1 LSB in 6 ns, then dips by 4.6 LSB about 3 ns after the cal_done
 edge and recovers by 9 ns, which is when the comparator powers down. The
 preamplifier's tail was a 32-unit source on the array's vbp, so switching it
 off kicked the array bias, and the first sample after cal_done caught the dip.
-The comparator now takes its tail current from a bias branch of its own.
+The comparator now takes its tail current from a bias branch of its own (an
+lvt diode and a res_high_po switched by comp_en). The whole bench at tt
+(``signoff sim signoff/kadwell.toml whole --corner tt``, schematic array,
+previous drivers) then gave an output-sum variation of 0.057 LSB.
 
 DNL after trim at ff
 --------------------
@@ -145,3 +148,77 @@ wrapper hands the 102 outputs over in four ports of at most 32 bits, which
 ngspice still sees as one output array. dac_bridge outputs written as
 differential (%vd) made ngspice 45 stop with a memory allocation error, so the
 bridges drive their outputs against ground and every deck holds vss at 0 V.
+
+Static driver: a data edge moved the output
+-------------------------------------------
+
+The first static latch driver put its clock device at the bottom of each write
+stack. The data edge 0.1 ns after each rising clock edge then turned on a data
+device above a floating tail, and the charge sharing pulled the held node down
+by 0.24 V, which moved the output by 1.2 LSB inside the final-value window
+(settle_fullscale 55.6 ns at ss, 125 C, a design run of the settle bench). The
+clock devices now sit next to the latch nodes, so a data edge while ck is low
+reaches no held node.
+
+Static driver: calibration never diverted a cell
+------------------------------------------------
+
+The cal latch of the static driver raised its node through one NMOS pass gate
+against its keeper and did not reach the trip point within the 0.6 ns write
+pulse, so gc stayed high. The search saw no cell current on cal_a and ran
+every trim to code 15 (convert error 3.4 to 4.2 LSB in a whole run at tt).
+Each side of the cal latch is now written low by its own pass gate.
+
+Static driver: feedthrough of the write pulse
+---------------------------------------------
+
+The write pulse coupled through the write devices into the held latch nodes
+and from there through the output stages' gate-drain capacitance onto the
+switch gates (0.104 LSB at tt). Stronger latch pull-downs, smaller clock
+devices and a stronger gc pull-up brought it to 0.047 to 0.079 LSB on the
+schematic array. With the extracted array it reads 0.09 to 0.12 LSB (settle
+bench, tt, ss and ff), over the 0.1 LSB row at tt and ff, and stays on the
+pending list.
+
+Full-scale settling at ss, 125 C, second round
+----------------------------------------------
+
+After the switch and bias rework, full-scale settling at ss, 1.7 V, 125 C was
+9.23 ns with 24/0.7 switches, 9.27 ns with 12/0.7, 10.69 ns with 8/0.7 and
+9.24 ns with 12/0.7 and 20 pF on vbc (design runs of the settle bench,
+schematic array). An ideal 0.15 V gate-low rail made it 10.37 ns, because the
+switch then saturates but pushes the cascode into triode. At that corner the
+source, cascode and switch share only about 0.2 V of margin with the output
+at 0.59 V, and the on switch leaves saturation above about 0.5 V, so the
+cascode drains follow the output and load it with 0.4 pF. A tracking rail
+shared by the drivers would take about 1.3 pC of gate charge at every
+full-scale step and need more than 80 pF to stay within 0.1 LSB, so it was
+not built. Lower source overdrive or less cascode-drain capacitance are the
+options left. The row stays pending at 9.1 to 9.3 ns.
+
+Comparator offset with two stages
+---------------------------------
+
+The first two-stage comparator (PMOS second stage, latch inputs reset to vdd)
+left 0.86 mV at ff, seed 1, because the second stage settled through its
+load and coupling capacitor in about 9 ns of the 20 ns auto-zero and the
+StrongARM's tail kicked the floating latch inputs. An NMOS second stage with
+the latch inputs reset to 0.53 vdd through lvt 4/0.15 switches (0.42/0.15
+switches barely conducted at ss, -40 C) brought most seeds within 0.1 to
+0.6 mV. One fixed seed still reads 1.95 mV at ff (comparator bench, sample 4),
+and 1 pF on the reset reference, a 16/0.5 or 4/0.5 latch pair and a 400 fF
+coupling capacitor did not help. The stage-2 output at zero input is about
+1 mV, but the latch decides wrongly for inputs of -10 to -25 mV at its own
+inputs, which points at the latch's firing kick undoing part of the offset
+stored on the second coupling capacitor. A cascode in the second stage, a
+follower ahead of the latch or a double-tail latch are the options left. The
+comp_offset_mv row stays pending after these three attempts.
+
+Stopped clock
+-------------
+
+With the static drivers the outputs hold with the clock stopped for 2 us
+after the codes settled (``make stopped-clock``, tt, schematic): 0.060 LSB
+with the clock stopped high, which is the bias still settling after en, and
+0.0015 LSB with it stopped low, against 0.5 LSB. A code change during the stop
+reaches the switches at the next falling edge.
