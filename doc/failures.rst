@@ -222,3 +222,21 @@ after the codes settled (``make stopped-clock``, tt, schematic): 0.060 LSB
 with the clock stopped high, which is the bias still settling after en, and
 0.0015 LSB with it stopped low, against 0.5 LSB. A code change during the stop
 reaches the switches at the next falling edge.
+
+Rows lost in the block rework
+-----------------------------
+
+The CI run of cc749dd, the first with the static drivers, the resistor-free
+bias generator, the two-stage comparator and the extracted array together,
+missed three rows that the first landing had met. precal_blocking read 0.59
+LSB at tt and 0.92 at ff, because the new bias generator reaches 0.1 LSB only
+after 660 ns at tt and 860 ns at ff, so the 400 to 600 ns window of the whole
+bench sees its slow tail with every cell on outn. search_error read 1.58 and
+1.23 steps in ss samples 1 and 2 and 1.01 in ff sample 1, and the same two ss
+samples gave dnl_msb of 0.82 and 0.57 LSB; their cause has not been analysed.
+output_sum improved from 3.2 to 3.9 LSB to 1.3 to 2.1 LSB but still misses:
+the total current creeps for about ten cycles after cal_done, which points at
+vbp, now a high-impedance replica node. The whole bench and the calibration
+both start before the bias has fully settled, so the next step is to start
+them later or to speed up the bias's slow tail. All four stand in
+signoff/pending with these figures.

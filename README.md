@@ -29,8 +29,8 @@ outputs are two pseudo-differential currents of 1 mA full scale into on-chip
 
 At start-up each unary cell in turn is switched onto cal_a, and the binary
 segment plus one reference LSB onto cal_b. A 4-bit successive search of 4
-cycles a bit sets the cell's trim so that it ends on the largest code that
-does not exceed the reference. A 0.25 LSB pedestal switched on at the end
+cycles a bit sets the cell's trim so that it ends on the code whose current
+is the largest that does not exceed the reference. A 0.25 LSB pedestal switched on at the end
 centres the residual. The 15 cells take 240 cycles, after which cal_done rises
 and the code reaches the switches. No code reaches the switches before
 cal_done.
@@ -50,35 +50,58 @@ cal_done.
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet)
-and comes from one run of `.ci/run` (`signoff run signoff/kadwell.toml`, whole)
-on a fresh clone of commit 0708124. Corners are tt (1.8 V, 27 C), ss (1.7 V,
--40 C, resistors and capacitors high) and ff (1.9 V, 125 C, low); rows with
-mismatch use fixed seeds. Rows not met yet, and parts not built yet, are listed
-in signoff/pending.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit
+cc749dd with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
+signoff/unit_array.toml). The unit array is the drawn and extracted layout
+(capacitance only, its units merged back into the schematic's devices); every
+other block is its schematic. Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C,
+resistors and capacitors high) and ff (1.9 V, 125 C, low); rows with mismatch
+use five fixed seeds. The run ended SIGNOFF FAIL only because four rows that
+miss were not yet on signoff/pending; they have been added since, with the
+figures below. Rows not met and parts not built are listed there.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| function_typical, function_corners (conversion error after calibration) | 1 LSB | 0.032 LSB | 0.035 LSB | 0.037 LSB | met |
-| output_sum (total current from cal_done on) | 1 LSB | 3.46 LSB | 3.85 LSB | 3.17 LSB | not met |
-| precal_blocking (output movement before cal_done) | 0.5 LSB | 0.003 LSB | 0.007 LSB | 0.004 LSB | met |
-| search_cycles, 3 samples | 16 cycles | 16 | 16 | 16 | met |
-| search_error, first search and restart, 3 samples | 1 step | 0 | 0 | 0 | met |
-| dnl_msb after trim, 5 samples | 0.5 LSB | 0.25 to 0.42 LSB | 0.24 to 0.40 LSB | 0.29 to 0.51 LSB | not met at ff |
-| dnl_msb_untrimmed (every trim at code 8), 5 samples | printed | 0.89 to 1.36 LSB | 0.95 to 1.41 LSB | 0.80 to 1.28 LSB | stretch |
-| settle_fullscale (ss, 1.7 V) | 8 ns | | 6.78 ns at -40 C, 13.0 ns at 125 C | | not met at 125 C |
-| settle_midscale (ss, 1.7 V) | 8 ns | | 3.12 ns at -40 C, 3.42 ns at 125 C | | met |
-| glitch (stretch) | 5 pVs | 5.64 pVs | 9.63 pVs | 3.65 pVs | stretch, over at tt and ss |
-| startup (en to 0.1 LSB) | 2000 ns | 257 ns | 277 ns | 256 ns | met |
-| power, 2.1 MHz sine | 5 mW | 3.37 mW (2.84 analog, 0.53 logic) | | | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | met |
-| model_agreement, cal_cycles, sfdr | | | | | model not built |
-| logic_setup, logic_hold, logic_route | | | | | flow not built |
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typical, function_corners (conversion error after calibration) | 1 LSB | 0.058 LSB | 0.064 LSB | 0.077 LSB | extracted array | met |
+| output_sum (total current from cal_done on) | 1 LSB | 1.38 LSB | 1.26 LSB | 2.11 LSB | extracted array | not met |
+| precal_blocking (output movement before calibration) | 0.5 LSB | 0.59 LSB | 0.28 LSB | 0.92 LSB | extracted array | not met at tt and ff |
+| dnl_msb after trim, 5 samples | 0.5 LSB | 0.26 to 0.33 LSB | 0.25 to 0.82 LSB | 0.28 to 0.44 LSB | extracted array | not met in two ss samples |
+| dnl_msb_untrimmed (every trim at code 8), 5 samples | printed | 0.70 to 1.52 LSB over all corners | | | extracted array | stretch |
+| search_cycles, first search and restart, 5 samples | 16 cycles | 16 | 16 | 16 | extracted array | met |
+| search_error, first search and restart, 5 samples | 1 step | 0 to 0.97 | 0 to 1.58 | up to 1.01 | extracted array | not met in three samples |
+| settle_fullscale (ss, 1.7 V) | 8 ns | | 6.42 ns at -40 C, 9.14 ns at 125 C | | extracted array | not met at 125 C |
+| settle_midscale (ss, 1.7 V) | 8 ns | | 2.07 ns at -40 C, 1.29 ns at 125 C | | extracted array | met |
+| glitch (stretch) | 5 pVs | 0.97 pVs | 2.30 pVs | 2.39 pVs | extracted array | met |
+| startup (en to 0.1 LSB) | 2000 ns | 660 ns | 362 ns | 860 ns | extracted array | met |
+| bias_stability (phase margin of the vbp loop) | 45 deg | 87.2 deg | 88.0 deg | 86.6 deg | schematic | met |
+| power, 2.1 MHz sine | 5 mW | 2.68 mW | | | extracted array | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | logic | met |
+| area_unit_array | printed | 34,964 um2 | | | layout | printed |
+| model_agreement, cal_cycles, sfdr | | | | | | model not built |
+| logic_setup, logic_hold, logic_route | | | | | | flow not built |
+
+Rows of the project's own:
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| trim_steps (trim bench, every trim code step within 0.5 LSB plus or minus 0.25) | 0.25 LSB | 0.009 to 0.034 LSB | met |
+| comp_offset_mv (comparator bench, residual input offset, 5 samples) | 0.4 mV | 0.10 to 0.58 mV, one ff sample over | not met |
+| feedthrough (settle bench, output movement with code 0 or 1023 held) | 0.1 LSB | 0.116 at tt, 0.091 at ss, 0.112 at ff | not met at tt and ff |
+| cell_spread (unit_array configuration, extracted array, 5 samples) | 3.75 LSB | 0.43 to 0.81 LSB | met |
+
+The unit array is DRC clean (Magic and KLayout) and LVS matched in its own
+configuration, which ended SIGNOFF PASS, and the planted layout fault failed
+its LVS. Both planted faults of signoff/kadwell.toml were caught: the swapped
+trim bits fail trim_steps and the SAR sign fault fails the logic bench.
+`signoff run signoff/kadwell.toml` took 3857 s and the unit array 9 s, over the
+50-minute aim, with four crossing runs sharing the cores at low priority for
+part of the time. The test line was "49 passed, 0 failed".
 
 Conversion error, output sum and pre-calibration movement are read once a
 cycle, 0.5 ns before the falling clock edge that moves the drivers, so they
 measure settled currents. Settling and glitch area are read from the full
-waveform.
+waveform. Runs outside CI are recorded in doc/crossings.rst (crossings of the
+specification's ranges) and doc/failures.rst (stopped clock, design runs).
 
 ## Using it
 
@@ -89,12 +112,15 @@ that every failing item stands in signoff/pending, which lists each figure not
 met yet with its best value and each part not built yet.
 
 The other tools are ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, xschem
-with the SKY130 PDK under $PDK_ROOT, Yosys and OpenSTA, Tcl 8.6 and GNU make.
+with the SKY130 PDK under $PDK_ROOT, Magic and Netgen, KLayout (for the layout
+picture), Yosys and OpenSTA, Tcl 8.6 and GNU make.
 
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the netlists and the logic image from source, then runs `signoff run` on every configuration in signoff/ |
 | `make test` | runs the tests of the measurement code, ending with "N passed, N failed" |
+| `make layout`, `make extract` | draw the unit array in Magic into build/layout and merge its extracted devices |
+| `make crossings`, `make stopped-clock`, `make dc-hold` | runs outside CI: the crossings, the outputs with the clock stopped, the DC points held twice as long |
 
 `make generated` retypes the generated files (the leaf schematics from
 xschem/make_cells.tcl, spice/kadwell_analog.spice from spice/make_analog.tcl,
@@ -105,7 +131,8 @@ checks that the committed copies are current.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells and their generator |
+| xschem/ | leaf cells, drawn, and the generator of the regular ones |
+| layout/ | the Magic Tcl of the unit array, its extraction merge and its picture |
 | spice/ | the analog core wiring, the core with the logic, the logic's d_cosim subcircuit |
 | rtl/ | the logic and its d_cosim wrapper |
 | tb/ | the logic testbench with a real-number model of the array |
@@ -113,4 +140,4 @@ checks that the committed copies are current.
 | scripts/ | measurement code (DNL, conversion error, settling, glitch area, spread) |
 | tests/ | tests of the measurement code, own test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and failure notes |
+| doc/ | design review, failure notes, crossing runs, the unit array picture |
