@@ -76,7 +76,7 @@ set segments [list [runs::idle_segment]]
 set warm [dict create cycles 4 unary 0 binary 0 cal_sel 1 cal_bin 1 trims 0 ped 0]
 lappend segments $warm
 for {set code 0} {$code < 16} {incr code} {
-    lappend segments [dict create cycles 2 unary 0 binary 0 cal_sel 1 cal_bin 1 trims $code ped 0]
+    lappend segments [dict replace $warm cycles 2 trims $code]
 }
 set sweep_first 2
 set hold $runs::dc_hold
