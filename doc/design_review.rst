@@ -252,7 +252,9 @@ last column come from the runs named in the README's results table.
      - The latch driver is a static latch written by a short pulse after
        each falling clock edge, with matched output stages whose pull-ups wait
        for the other side to fall, so the switch gates cross low. The cal
-       input has a static latch of its own. Feedthrough is below 0.1 LSB on
-       the schematic array and 0.09 to 0.12 LSB on the extracted one.
+       input has a static latch of its own. Feedthrough was 0.047 to 0.079 LSB
+       in design runs of the settle bench on the schematic array and 0.091 to
+       0.116 LSB on the extracted one in the CI run of cc749dd, so the row
+       stays open.
      - settle bench, feedthrough (project row, at most 0.1 LSB at every
        corner)

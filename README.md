@@ -94,8 +94,8 @@ configuration, which ended SIGNOFF PASS, and the planted layout fault failed
 its LVS. Both planted faults of signoff/kadwell.toml were caught: the swapped
 trim bits fail trim_steps and the SAR sign fault fails the logic bench.
 `signoff run signoff/kadwell.toml` took 3857 s and the unit array 9 s, over the
-50-minute aim, with four crossing runs sharing the cores at low priority for
-part of the time. The test line was "49 passed, 0 failed".
+50-minute aim, with crossing runs of doc/crossings.rst sharing the cores at low
+priority for part of the time. No later commit has been through .ci/run. The test line was "49 passed, 0 failed".
 
 Conversion error, output sum and pre-calibration movement are read once a
 cycle, 0.5 ns before the falling clock edge that moves the drivers, so they
