@@ -199,7 +199,7 @@ proc runs::calibration {name stop} {
         ".control" \
         "set num_threads=1" \
         "save [join $saves { }]" \
-        "tran 0.5n [format %.6gn [expr {$stop * 1e9}]]" \
+        "tran 0.5n [format %.6gn [expr {$stop * 1e9}]] 0 2n" \
         {*}$lets \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -219,7 +219,7 @@ proc runs::levels {name segments} {
         ".control" \
         "set num_threads=1" \
         "save v(outp) v(outn) v(xdut.cal_a) v(xdut.cal_b) i(vsupply)" \
-        "tran 0.5n [format %.6gn [expr {$stop * 1e9}]]" \
+        "tran 0.5n [format %.6gn [expr {$stop * 1e9}]] 0 2n" \
         "let vdiff = v(outp) - v(outn)" \
         "let vsense = v(xdut.cal_b) - v(xdut.cal_a)" \
         "let vout_n = v(outn)" \

@@ -14,6 +14,9 @@ namespace eval schedule {
     variable en_time 20e-9
     variable precal_codes {0 1023 341 682 0 1023 512 511}
     variable precal_first 100e-9
+    # precal_blocking is read from here on, once every cell is within
+    # 0.03 LSB of its final current (start-up)
+    variable precal_window 450e-9
     variable start_time 600e-9
     variable codes {0 1023 511 512 255 768 63 64 959 960 341 682}
     variable code_cycles 4
@@ -86,7 +89,7 @@ proc schedule::whole_stop {} {
 # settle bench: codes on the driver inputs, each held settle_cycles cycles
 namespace eval schedule {
     variable settle_en 20e-9
-    variable settle_first 100
+    variable settle_first 50
     variable settle_codes {0 1023 0 511 512 511 512}
     variable settle_cycles 6
     variable settle_trim 7

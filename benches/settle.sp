@@ -10,7 +10,7 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.05n 1440n 900n 0.1n
+tran 0.05n 940n 450n 0.1n
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -63,7 +63,7 @@ puts "output_sum_lsb = [format %.4f [expr {[measure::spread $sums] / abs($lsb / 
 # Output movement before calibration, after the bias has settled, sampled
 # like the output sum once a cycle just before the drivers move
 set before {}
-for {set n [schedule::next_rise 400e-9]} {$n < $start_edge} {incr n} {
+for {set n [schedule::next_rise $schedule::precal_window]} {$n < $start_edge} {incr n} {
     lappend before [measure::sample $times $vdiff [expr {[schedule::fall $n] - 0.5e-9}]]
 }
 puts "precal_swing_lsb = [format %.4f [expr {[measure::spread $before] / abs($lsb)}]]"

@@ -7,7 +7,7 @@ E {}
 T {Wide-swing cascode bias} -900 -520 0 0 0.5 0.5 {}
 T {iref sets three NMOS mirrors. vbp comes from a replica of 32 source units under a replica cascode, whose
 gate pin vbp_fb the core ties to vbp; that short loop is the only feedback in the block. vbc comes from a
-cascode diode at nine times the array's current density. About 71 uA in all, no resistor.} -900 -470 0 0 0.2 0.2 {}
+cascode diode at nine times the array's current density. About 131 uA in all, no resistor.} -900 -470 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -900 -380 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -900 -340 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -900 100 0 0 {name=p3 lab=en}
@@ -44,13 +44,15 @@ N -540 100 -500 100 {lab=vss}
 C {devices/lab_pin.sym} -500 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 N -540 130 -540 160 {lab=vss}
 C {devices/lab_pin.sym} -540 160 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {cascode diode, 1.68/1.2 at 20 uA:
+T {cascode diode, 4 x 1.68/1.2 at 80 uA:
 nine times the array cascode's
-current density. Its extra Vsg
+current density, and four in
+parallel so that vbc settles in
+about 60 ns at ff, 125 C. Its extra Vsg
 leaves each source 0.34 V at -40 C
 and 0.46 V at 125 C (ss, 1.7 V),
 about 0.1 V over saturation} -560 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -60 0 0 {name=MCD model=pfet_01v8_lvt W=1.68 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -60 0 0 {name=MCD model=pfet_01v8_lvt W=1.68 L=1.2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -280 -90 -280 -120 {lab=vdd}
 C {devices/lab_pin.sym} -280 -120 0 0 {name=l8 sig_type=std_logic lab=vdd}
 N -280 -60 -240 -60 {lab=vdd}
@@ -62,12 +64,12 @@ C {devices/lab_pin.sym} -380 0 0 0 {name=l10 sig_type=std_logic lab=vbc}
 N -340 0 -280 0 {lab=vbc}
 N -280 -30 -280 0 {lab=vbc}
 N -280 0 -280 70 {lab=vbc}
-T {about 20 pF of gate on vbc: the
+T {about 10 pF of gate on vbc: the
 cascode drains' dip at each switch
-crossing couples into vbc, and every
-mV there comes back as a slow tail
-through the source drains} -160 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -180 -100 0 0 {name=MCB model=pfet_01v8_lvt W=10 L=10 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+crossing couples into vbc, and
+comes back through the source
+drains until the diode restores it} -160 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -180 -100 0 0 {name=MCB model=pfet_01v8_lvt W=10 L=10 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -240 -100 -200 -100 {lab=vbc}
 C {devices/lab_pin.sym} -240 -100 0 0 {name=l27 sig_type=std_logic lab=vbc}
 N -160 -130 -160 -160 {lab=vdd}
@@ -76,8 +78,8 @@ N -160 -100 -120 -100 {lab=vdd}
 C {devices/lab_pin.sym} -120 -100 0 1 {name=l29 sig_type=std_logic lab=vdd}
 N -160 -70 -160 -40 {lab=vdd}
 C {devices/lab_pin.sym} -160 -40 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {32 units, 20 uA} -250 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MNC model=nfet_01v8 W=0.84 L=4 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {128 units, 80 uA} -250 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MNC model=nfet_01v8 W=0.84 L=4 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -360 100 -320 100 {lab=iref}
 C {devices/lab_pin.sym} -360 100 0 0 {name=l11 sig_type=std_logic lab=iref}
 N -280 100 -240 100 {lab=vss}
