@@ -299,26 +299,31 @@ N 1340 740 1660 740 {lab=vref}
 N 1660 740 1800 740 {lab=vref}
 N 1800 740 1920 740 {lab=vref}
 N 1660 740 1660 945 {lab=vref}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 820 0 1 {name=MPREF model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 820 0 1 {name=MPREF model=pfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 1540 790 1540 770 {lab=vdd}
 C {devices/lab_pin.sym} 1540 770 0 0 {name=l33 sig_type=std_logic lab=vdd}
 N 1540 820 1520 820 {lab=vdd}
 C {devices/lab_pin.sym} 1520 820 0 0 {name=l34 sig_type=std_logic lab=vdd}
 N 1580 820 1600 820 {lab=en_b}
 C {devices/lab_pin.sym} 1600 820 0 1 {name=l35 sig_type=std_logic lab=en_b}
-C {sky130_fd_pr/res_high_po.sym} 1540 900 0 0 {name=RTOP model=res_high_po W=0.5 L=80 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1540 900 0 0 {name=RTOP model=res_high_po W=0.5 L=16 mult=1 spiceprefix=X}
 N 1540 850 1540 870 {lab=ref_top}
 N 1520 900 1500 900 {lab=vss}
 C {devices/lab_pin.sym} 1500 900 0 0 {name=l36 sig_type=std_logic lab=vss}
 N 1540 930 1540 945 {lab=vref}
 N 1540 945 1660 945 {lab=vref}
 N 1540 945 1540 960 {lab=vref}
-C {sky130_fd_pr/res_high_po.sym} 1540 990 0 0 {name=RBOT model=res_high_po W=0.5 L=110 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1540 990 0 0 {name=RBOT model=res_high_po W=0.5 L=22 mult=1 spiceprefix=X}
 N 1540 1020 1540 1040 {lab=vss}
 N 1520 990 1500 990 {lab=vss}
 C {devices/lab_pin.sym} 1500 990 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {vref about 0.53 vdd from
-a 15 uA divider that en
-switches off} 1690 880 0 0 0.2 0.2 {}
+a 70 uA divider that en
+switches off. It must be stiff:
+the first auto-zero after en
+charges the four reset nodes
+from 0 V, and a weaker divider
+left vref at 0.5 V and stage 2
+off for the first decision} 1690 880 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1180 740 0 0 {name=l38 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1920 740 0 1 {name=l39 sig_type=std_logic lab=vref}
