@@ -6,7 +6,7 @@ S {}
 E {}
 T {Crossing-point latched switch driver} -400 -420 0 0 0.5 0.5 {}
 T {ck is a short pulse after each falling clock edge. It writes d into the static latch q/qb and cal into the
-static latch c/gc, so a clock edge with unchanged inputs moves no output. gp and gn rise only once the other
+static latch c/cb, so a clock edge with unchanged inputs moves no output. gp and gn rise only once the other
 has fallen, so the pair crosses low and the two steering switches are never off together. cal high turns
 gp and gn off and gc on. The gate low level is vss.} -400 -370 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=vdd}
@@ -59,9 +59,9 @@ N 260 -10 260 20 {lab=vss}
 C {devices/lab_pin.sym} 260 20 0 0 {name=l8 sig_type=std_logic lab=vss}
 N 260 -100 340 -100 {lab=qb}
 N 340 -100 460 -100 {lab=qb}
-N 340 -100 340 100 {lab=qb}
-N 340 100 340 150 {lab=qb}
-N 340 100 760 100 {lab=qb}
+N 340 -100 340 120 {lab=qb}
+N 340 120 340 150 {lab=qb}
+N 340 120 760 120 {lab=qb}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -160 0 0 {name=MLPQ model=pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -40 0 0 {name=MLNQ model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 460 -160 480 -160 {lab=qb}
@@ -121,8 +121,8 @@ for gn to fall, so gp rises late} 1000 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -220 0 0 {name=MGPX model=pfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -120 0 0 {name=MGPQ model=pfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 -120 0 0 {name=MGPC model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MGPA model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MGPB model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MGPA model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MGPB model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 840 -220 880 -220 {lab=gn}
 C {devices/lab_pin.sym} 840 -220 0 0 {name=l22 sig_type=std_logic lab=gn}
 N 920 -250 920 -280 {lab=vdd}
@@ -131,9 +131,9 @@ N 920 -220 960 -220 {lab=vdd}
 C {devices/lab_pin.sym} 960 -220 0 1 {name=l24 sig_type=std_logic lab=vdd}
 N 920 -190 920 -150 {lab=gpy}
 N 860 -120 880 -120 {lab=q}
-N 860 0 880 0 {lab=q}
 N 860 -120 860 -100 {lab=q}
-N 860 -100 860 0 {lab=q}
+N 800 -100 800 100 {lab=q}
+N 800 100 880 100 {lab=q}
 N 920 -120 960 -120 {lab=vdd}
 C {devices/lab_pin.sym} 960 -120 0 1 {name=l25 sig_type=std_logic lab=vdd}
 N 920 -90 920 -60 {lab=gp}
@@ -150,19 +150,23 @@ C {devices/lab_pin.sym} 1220 -120 0 1 {name=l28 sig_type=std_logic lab=vdd}
 N 920 0 960 0 {lab=vss}
 C {devices/lab_pin.sym} 960 0 0 1 {name=l29 sig_type=std_logic lab=vss}
 N 920 30 920 70 {lab=gpx}
-N 840 100 880 100 {lab=gc}
-C {devices/lab_pin.sym} 840 100 0 0 {name=l30 sig_type=std_logic lab=gc}
+N 840 0 880 0 {lab=gc}
+C {devices/lab_pin.sym} 840 0 0 0 {name=l30 sig_type=std_logic lab=gc}
 N 920 100 960 100 {lab=vss}
 C {devices/lab_pin.sym} 960 100 0 1 {name=l31 sig_type=std_logic lab=vss}
 N 920 130 920 160 {lab=vss}
 C {devices/lab_pin.sym} 920 160 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {cal pull-up, slow is fine} 1100 -30 0 0 0.2 0.2 {}
+T {gc device next to gp, latch device
+next to vss, so the ck kick on q
+enters at the inner node, which MGPA
+ties to vss whenever gp is held low} 1000 40 0 0 0.2 0.2 {}
 T {gn stage, matched to the gp stage} 1000 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=MGNX model=pfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 900 360 0 0 {name=MGNQ model=pfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 360 0 0 {name=MGNC model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=MGNA model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 900 580 0 0 {name=MGNB model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 580 0 0 {name=MGNA model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=MGNB model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 840 260 880 260 {lab=gp}
 C {devices/lab_pin.sym} 840 260 0 0 {name=l33 sig_type=std_logic lab=gp}
 N 920 230 920 200 {lab=vdd}
@@ -170,12 +174,12 @@ C {devices/lab_pin.sym} 920 200 0 0 {name=l34 sig_type=std_logic lab=vdd}
 N 920 260 960 260 {lab=vdd}
 C {devices/lab_pin.sym} 960 260 0 1 {name=l35 sig_type=std_logic lab=vdd}
 N 920 290 920 330 {lab=gny}
-N 760 100 760 420 {lab=qb}
+N 760 120 760 420 {lab=qb}
+N 760 420 760 580 {lab=qb}
+N 760 580 880 580 {lab=qb}
 N 760 420 860 420 {lab=qb}
 N 860 360 880 360 {lab=qb}
-N 860 480 880 480 {lab=qb}
 N 860 360 860 420 {lab=qb}
-N 860 420 860 480 {lab=qb}
 N 920 360 960 360 {lab=vdd}
 C {devices/lab_pin.sym} 960 360 0 1 {name=l36 sig_type=std_logic lab=vdd}
 N 920 390 920 420 {lab=gn}
@@ -192,95 +196,102 @@ C {devices/lab_pin.sym} 1220 360 0 1 {name=l39 sig_type=std_logic lab=vdd}
 N 920 480 960 480 {lab=vss}
 C {devices/lab_pin.sym} 960 480 0 1 {name=l40 sig_type=std_logic lab=vss}
 N 920 510 920 550 {lab=gnx}
-N 840 580 880 580 {lab=gc}
-C {devices/lab_pin.sym} 840 580 0 0 {name=l41 sig_type=std_logic lab=gc}
+N 840 480 880 480 {lab=gc}
+C {devices/lab_pin.sym} 840 480 0 0 {name=l41 sig_type=std_logic lab=gc}
 N 920 580 960 580 {lab=vss}
 C {devices/lab_pin.sym} 960 580 0 1 {name=l42 sig_type=std_logic lab=vss}
 N 920 610 920 640 {lab=vss}
 C {devices/lab_pin.sym} 920 640 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {cal latch: keeper 0.42/1, weak,
-so the pass gate overwrites it} -400 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 540 0 0 {name=MKP model=pfet_01v8 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -100 660 0 0 {name=MKN model=nfet_01v8 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-N -180 600 -140 600 {lab=gc}
-C {devices/lab_pin.sym} -180 600 0 0 {name=l44 sig_type=std_logic lab=gc}
-N -140 540 -120 540 {lab=gc}
-N -140 660 -120 660 {lab=gc}
-N -140 540 -140 600 {lab=gc}
-N -140 600 -140 660 {lab=gc}
-N -80 510 -80 480 {lab=vdd}
-C {devices/lab_pin.sym} -80 480 0 0 {name=l45 sig_type=std_logic lab=vdd}
-N -80 540 -40 540 {lab=vdd}
-C {devices/lab_pin.sym} -40 540 0 1 {name=l46 sig_type=std_logic lab=vdd}
-N -80 570 -80 600 {lab=c}
-N -80 600 -80 630 {lab=c}
-N -80 660 -40 660 {lab=vss}
-C {devices/lab_pin.sym} -40 660 0 1 {name=l47 sig_type=std_logic lab=vss}
-N -80 690 -80 720 {lab=vss}
-C {devices/lab_pin.sym} -80 720 0 0 {name=l48 sig_type=std_logic lab=vss}
-N -80 600 120 600 {lab=c}
-N 120 600 260 600 {lab=c}
-T {writes c low when
-cal is low} 140 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 640 0 0 {name=MPASS model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-N 120 600 120 610 {lab=c}
-N 40 640 80 640 {lab=ck}
-C {devices/lab_pin.sym} 40 640 0 0 {name=l49 sig_type=std_logic lab=ck}
-N 120 640 160 640 {lab=vss}
-C {devices/lab_pin.sym} 160 640 0 1 {name=l50 sig_type=std_logic lab=vss}
-N 120 670 120 740 {lab=cal}
-N -400 740 -40 740 {lab=cal}
-N -40 740 120 740 {lab=cal}
-N -40 740 -40 820 {lab=cal}
-T {cal inverter: 1.5 pull-down,
-it sinks the gc write current} -260 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MICP model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=MICN model=nfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-N -40 820 -20 820 {lab=cal}
-N -40 940 -20 940 {lab=cal}
-N -40 820 -40 940 {lab=cal}
-N 20 790 20 760 {lab=vdd}
-C {devices/lab_pin.sym} 20 760 0 1 {name=l55 sig_type=std_logic lab=vdd}
-N 20 820 60 820 {lab=vdd}
-C {devices/lab_pin.sym} 60 820 0 1 {name=l56 sig_type=std_logic lab=vdd}
-N 20 850 20 880 {lab=calb}
-N 20 880 20 910 {lab=calb}
-N 20 940 60 940 {lab=vss}
-C {devices/lab_pin.sym} 60 940 0 1 {name=l57 sig_type=std_logic lab=vss}
-N 20 970 20 1000 {lab=vss}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l58 sig_type=std_logic lab=vss}
-N 20 880 560 880 {lab=calb}
-T {writes gc low when cal is high: an
-NMOS pass only passes a low well, so
-each side of the cal latch is written
-low by its own pass gate} 620 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 820 0 0 {name=MPASSB model=nfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-N 560 760 560 790 {lab=gc}
-N 560 850 560 880 {lab=calb}
-N 480 820 520 820 {lab=ck}
-C {devices/lab_pin.sym} 480 820 0 0 {name=l59 sig_type=std_logic lab=ck}
-N 560 820 600 820 {lab=vss}
-C {devices/lab_pin.sym} 600 820 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {writes c low
+when cal is low} -330 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 640 0 0 {name=MPASS model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+N -260 640 -220 640 {lab=ck}
+C {devices/lab_pin.sym} -260 640 0 0 {name=l101 sig_type=std_logic lab=ck}
+N -180 640 -140 640 {lab=vss}
+C {devices/lab_pin.sym} -140 640 0 1 {name=l102 sig_type=std_logic lab=vss}
+N -180 670 -180 740 {lab=cal}
+N -400 740 -180 740 {lab=cal}
+N -180 600 -180 610 {lab=c}
+T {keeper 0.42/1, weak,
+so MPASS overwrites c} -60 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 540 0 0 {name=MKP model=pfet_01v8 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MKN model=nfet_01v8 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+N -40 540 -20 540 {lab=cb}
+N -40 660 -20 660 {lab=cb}
+N -40 540 -40 660 {lab=cb}
+N -40 660 -40 780 {lab=cb}
+N 20 510 20 480 {lab=vdd}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l103 sig_type=std_logic lab=vdd}
+N 20 540 60 540 {lab=vdd}
+C {devices/lab_pin.sym} 60 540 0 1 {name=l104 sig_type=std_logic lab=vdd}
+N 20 570 20 600 {lab=c}
+N 20 600 20 630 {lab=c}
+N 20 660 60 660 {lab=vss}
+C {devices/lab_pin.sym} 60 660 0 1 {name=l105 sig_type=std_logic lab=vss}
+N 20 690 20 720 {lab=vss}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l106 sig_type=std_logic lab=vss}
+N -180 600 20 600 {lab=c}
+N 20 600 160 600 {lab=c}
+N 160 600 520 600 {lab=c}
+T {minimum inverter; the stack
+beside it overwrites cb} -200 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 860 0 0 {name=MCBP model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=MCBN model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+N 160 600 160 860 {lab=c}
+N 160 860 180 860 {lab=c}
+N 160 980 180 980 {lab=c}
+N 160 860 160 980 {lab=c}
+N 220 830 220 810 {lab=vdd}
+C {devices/lab_pin.sym} 220 810 0 0 {name=l107 sig_type=std_logic lab=vdd}
+N 220 860 260 860 {lab=vdd}
+C {devices/lab_pin.sym} 260 860 0 1 {name=l108 sig_type=std_logic lab=vdd}
+N 220 890 220 920 {lab=cb}
+N 220 920 220 950 {lab=cb}
+N 220 980 260 980 {lab=vss}
+C {devices/lab_pin.sym} 260 980 0 1 {name=l109 sig_type=std_logic lab=vss}
+N 220 1010 220 1040 {lab=vss}
+C {devices/lab_pin.sym} 220 1040 0 0 {name=l110 sig_type=std_logic lab=vss}
+N 220 920 300 920 {lab=cb}
+N 300 780 300 920 {lab=cb}
+N -40 780 300 780 {lab=cb}
+N 300 780 420 780 {lab=cb}
+N 420 780 420 810 {lab=cb}
+T {writes cb low when cal is high, clock
+device next to cb as in the data latch.
+No pass gate touches gc, so the write
+pulse stays off the cal switch gate
+and off the gp and gn stages} 500 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 840 0 0 {name=MPASSB model=nfet_01v8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MCALW model=nfet_01v8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+N 340 840 380 840 {lab=ck}
+C {devices/lab_pin.sym} 340 840 0 0 {name=l111 sig_type=std_logic lab=ck}
+N 420 840 460 840 {lab=vss}
+C {devices/lab_pin.sym} 460 840 0 1 {name=l112 sig_type=std_logic lab=vss}
+N 420 870 420 930 {lab=cbx}
+N 340 960 380 960 {lab=cal}
+C {devices/lab_pin.sym} 340 960 0 0 {name=l113 sig_type=std_logic lab=cal}
+N 420 960 460 960 {lab=vss}
+C {devices/lab_pin.sym} 460 960 0 1 {name=l114 sig_type=std_logic lab=vss}
+N 420 990 420 1020 {lab=vss}
+C {devices/lab_pin.sym} 420 1020 0 0 {name=l115 sig_type=std_logic lab=vss}
 T {gc stage: strong pull-down for the
-cal switch gate; the 0.84 pull-up is
-half the gc write stack} 360 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 540 0 0 {name=MGCP model=pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 660 0 0 {name=MGCN model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-N 260 540 280 540 {lab=c}
-N 260 660 280 660 {lab=c}
-N 260 540 260 600 {lab=c}
-N 260 600 260 660 {lab=c}
-N 320 510 320 480 {lab=vdd}
-C {devices/lab_pin.sym} 320 480 0 0 {name=l51 sig_type=std_logic lab=vdd}
-N 320 540 360 540 {lab=vdd}
-C {devices/lab_pin.sym} 360 540 0 1 {name=l52 sig_type=std_logic lab=vdd}
-N 320 570 320 600 {lab=gc}
-N 320 600 320 630 {lab=gc}
-N 320 660 360 660 {lab=vss}
-C {devices/lab_pin.sym} 360 660 0 1 {name=l53 sig_type=std_logic lab=vss}
-N 320 690 320 720 {lab=vss}
-C {devices/lab_pin.sym} 320 720 0 0 {name=l54 sig_type=std_logic lab=vss}
-N 320 600 480 600 {lab=gc}
-N 480 600 480 760 {lab=gc}
-N 480 760 560 760 {lab=gc}
-N 560 760 1300 760 {lab=gc}
+cal switch gate, a static inverter of c} 700 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 540 0 0 {name=MGCP model=pfet_01v8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 660 0 0 {name=MGCN model=nfet_01v8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+N 520 540 540 540 {lab=c}
+N 520 660 540 660 {lab=c}
+N 520 540 520 600 {lab=c}
+N 520 600 520 660 {lab=c}
+N 580 510 580 480 {lab=vdd}
+C {devices/lab_pin.sym} 580 480 0 0 {name=l116 sig_type=std_logic lab=vdd}
+N 580 540 620 540 {lab=vdd}
+C {devices/lab_pin.sym} 620 540 0 1 {name=l117 sig_type=std_logic lab=vdd}
+N 580 570 580 600 {lab=gc}
+N 580 600 580 630 {lab=gc}
+N 580 660 620 660 {lab=vss}
+C {devices/lab_pin.sym} 620 660 0 1 {name=l118 sig_type=std_logic lab=vss}
+N 580 690 580 720 {lab=vss}
+C {devices/lab_pin.sym} 580 720 0 0 {name=l119 sig_type=std_logic lab=vss}
+N 580 600 680 600 {lab=gc}
+N 680 600 680 760 {lab=gc}
+N 680 760 1300 760 {lab=gc}
