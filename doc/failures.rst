@@ -240,3 +240,64 @@ vbp, now a high-impedance replica node. The whole bench and the calibration
 both start before the bias has fully settled, so the next step is to start
 them later or to speed up the bias's slow tail. All four stand in
 signoff/pending with these figures.
+
+Slow cascode bias after en
+--------------------------
+
+The slow tail after en was vbc, not vbp. The cascode diode carried 20 uA, so
+vbc had a time constant of about 350 ns with the 20 pF MOS capacitor and the
+array's cascode gates on it, and it was still 0.05 V low at 400 ns (a design run
+of the startup deck at tt with vbc saved, in plain ngspice without signoff's
+start-up file, so its figures are approximate). The diode and its mirror are now
+four devices wide (80 uA at the same current density, so vbc keeps its
+level) and the MOS capacitor is half as large. Start-up to 0.1 LSB went from
+660 to 260 ns at tt (``signoff sim signoff/kadwell.toml startup --corner tt``
+at 915b493) and precal_blocking from 0.59 to 0.043 LSB at tt (the same with
+the whole bench). The whole bench now reads precal_blocking from 450 ns,
+after every cell is within 0.03 LSB, since the full array sums the tail of 16
+cells.
+
+First search with a cold comparator
+-----------------------------------
+
+In ss samples 1 and 2 the first search of cell 0 ended on code 7 and the
+restart on code 9, the ideal code. A design run of the calibration deck to
+620 ns with the sense nodes and the comparator's nodes saved (ss, seed 1)
+showed a correct sense input, +5 mV at code 8, and a wrong first decision.
+The reset reference vref of the comparator came from a 15 uA divider, and the
+first auto-zero after comp_en had to charge the four reset nodes and their
+coupling capacitors from 0 V through it, so vref sagged to 0.5 V and the
+second stage was nearly off when the first bit fired. The restart six cycles
+after cal_done found those nodes still charged. The divider now carries
+70 uA, and the same run decides every bit of the first search correctly and
+ends on code 9. The comparator bench gives 0.15 to 0.24 mV at tt and ss and
+0.10 to 0.58 mV at ff with the stiffer divider (1591a83), as before.
+
+Design runs outside signoff need signoff's ngspice start-up file
+----------------------------------------------------------------
+
+A copy of a calibration deck run with plain ngspice gave a different mismatch
+sample, 2% off in the idle output, because signoff's start-up file sets
+``ngbehavior=hsa`` and the mismatch parameters parse differently without it.
+Design runs now point SPICE_USERINIT_DIR at the start-up file that signoff
+writes under the run's spice folder.
+
+Output sum after the hand-over
+------------------------------
+
+With the faster bias the total current still creeps by about 1.1 LSB over
+the first ten cycles after cal_done (whole bench, tt, 915b493: output_sum
+1.49 LSB, of which the spread over the codes alone is about 0.5 LSB). A design
+run of the calibration bench's DC-point deck (ss, seed 1, with signoff's
+start-up file) shows the mechanism: every event that moves a cell's current
+or drain voltage (there the trim word, the pedestals and the hand-over from
+the sense nodes) kicks vbc by several mV through the cascodes' gate
+capacitance, about 17 pF for the array against 12 pF of MOS capacitor, and
+vbc and with it vbp relax with a time constant of about 70 ns at ss, -40 C,
+which the output current follows. Three attempts are recorded: the
+comparator's own bias line (R14, which removed the 4.6 LSB dip), four times
+the vbc diode current (915b493, creep 1.1 LSB), and eight or sixteen times
+that current with 10 or 20 pF (design runs of the same deck in plain
+ngspice, creep 3.9 to 4.4 mV against 4.4 mV for four times). A buffered vbc with a loop of its own,
+or cascode gates that the hand-over does not reach, are the options left,
+and output_sum stays in signoff/pending.
