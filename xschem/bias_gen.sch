@@ -47,8 +47,8 @@ C {devices/lab_pin.sym} -540 160 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {cascode diode, 4 x 1.68/1.2 at 80 uA:
 nine times the array cascode's
 current density, and four in
-parallel so that vbc settles in
-about 60 ns at ff, 125 C. Its extra Vsg
+parallel for a vbc time constant
+of about 60 ns at ff, 125 C. Its extra Vsg
 leaves each source 0.34 V at -40 C
 and 0.46 V at 125 C (ss, 1.7 V),
 about 0.1 V over saturation} -560 -300 0 0 0.2 0.2 {}
@@ -68,7 +68,7 @@ T {about 10 pF of gate on vbc: the
 cascode drains' dip at each switch
 crossing couples into vbc, and
 comes back through the source
-drains until the diode restores it} -160 -300 0 0 0.2 0.2 {}
+drains until the diode restores it} -250 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -180 -100 0 0 {name=MCB model=pfet_01v8_lvt W=10 L=10 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -240 -100 -200 -100 {lab=vbc}
 C {devices/lab_pin.sym} -240 -100 0 0 {name=l27 sig_type=std_logic lab=vbc}
