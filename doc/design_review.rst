@@ -258,3 +258,60 @@ last column come from the runs named in the README's results table.
        stays open.
      - settle bench, feedthrough (project row, at most 0.1 LSB at every
        corner)
+
+Review of the second landing
+----------------------------
+
+The CI run of cc749dd missed rows that the first landing had met. Its
+calibration and whole-bench outputs were read again, and design runs of the
+calibration decks with the bias, sense and comparator nodes saved gave the
+cases below (doc/failures.rst has the runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - vbc settled with a time constant of about 350 ns, so precal_blocking
+       read the start-up tail (0.59 LSB at tt, 0.92 at ff) and the first
+       searches ran on a moving cascode bias.
+     - high
+     - The vbc diode and its mirror carry 80 uA at the same current density,
+       with half the MOS capacitor. Start-up to 0.1 LSB is 260 ns at tt.
+     - startup bench; whole bench, precal_blocking at every corner
+   * - R28
+     - The first search after power-up decided its first bit wrongly in two
+       ss samples (search_error 1.58 and 1.23 steps, dnl_msb 0.82 and 0.57
+       LSB), because the comparator's reset reference came from a 15 uA
+       divider that could not charge the reset nodes from 0 V within the
+       first auto-zero.
+     - high
+     - A 70 uA divider, on only while comp_en is high. Both ss samples now
+       find the ideal code in the first search and the restart.
+     - calibration bench, search_error and dnl_msb (first search from a cold
+       comparator, restart six cycles after cal_done); comparator bench
+   * - R29
+     - The total output current creeps by about 1 LSB over ten cycles after
+       cal_done, because the hand-over kicks vbc through the cascodes' gate
+       capacitance and vbc and vbp relax over about 70 ns.
+     - high
+     - Not fixed. Faster vbc diodes shortened the start-up but not the
+       creep. A buffered vbc or cascode gates out of reach of the hand-over
+       are the options left, and output_sum stays in signoff/pending.
+     - whole bench, output_sum at every corner
+   * - R30
+     - With the DC points held four cycles instead of two, the first MSB
+       transition moves by 0.10 LSB, because the first points follow the
+       segment that applies the trim word and still see the bias relaxation
+       of R29. dnl_msb itself moved by 0.0003 LSB, as the worst transition
+       lies elsewhere.
+     - medium
+     - Not fixed yet: a longer settling segment before the first DC point,
+       or the fix of R29.
+     - make dc-hold (calibration bench at tt with KADWELL_DC_HOLD=4,
+       samples 1 and 2), recorded in doc/failures.rst

@@ -301,3 +301,18 @@ that current with 10 or 20 pF (design runs of the same deck in plain
 ngspice, creep 3.9 to 4.4 mV against 4.4 mV for four times). A buffered vbc with a loop of its own,
 or cascode gates that the hand-over does not reach, are the options left,
 and output_sum stays in signoff/pending.
+
+DC points held twice as long
+----------------------------
+
+The calibration bench holds each DC point for two cycles. Run with four
+(``KADWELL_DC_HOLD=4``, calibration bench at tt, samples 1 and 2, commit
+1591a83, against the same run with two), dnl_msb moved from 0.3323 to 0.3320
+LSB and from 0.3009 to 0.3011 LSB, within the 0.01 LSB asked of the hold. The
+first MSB transition alone moved by 0.10 and 0.09 LSB (0.047 to 0.148 and
+0.108 to 0.197), and the other 14 by at most 0.01. The first points follow
+the segment that applies the trim word and the pedestals, so they still see
+the bias relaxation of R29. The worst transition of both samples lies
+elsewhere, so neither figure changed, but a longer settling segment before
+the first DC point is needed before the first transition can be trusted to
+0.01 LSB. It stands as R30 in doc/design_review.rst.
