@@ -160,7 +160,10 @@ T {cal pull-up, slow is fine} 1100 -30 0 0 0.2 0.2 {}
 T {gc device next to gp, latch device
 next to vss, so the ck kick on q
 enters at the inner node, which MGPA
-ties to vss whenever gp is held low} 1000 40 0 0 0.2 0.2 {}
+ties to vss whenever gp is held low.
+A 4 um gc device gives back the carry
+glitch at ss, -40 C but slows the
+full-scale step at 125 C, so 2 um} 1060 20 0 0 0.2 0.2 {}
 T {gn stage, matched to the gp stage} 1000 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=MGNX model=pfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 900 360 0 0 {name=MGNQ model=pfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
