@@ -195,7 +195,8 @@ last column come from the runs named in the README's results table.
      - medium
      - Three NMOS mirrors and a 32-unit replica of the source under its own
        cascode set vbp, and a cascode diode at nine times the array's current
-       density sets vbc. No resistors, 12 devices, about 71 uA. The replica
+       density sets vbc. No resistors, 12 devices, about 71 uA, and 131 uA
+       since the vbc diode was widened for R27. The replica
        loop is opened at its own pin (vbp_fb) for the stability bench.
      - stability bench, bias_stability at every corner; startup and power
        benches
@@ -252,10 +253,12 @@ last column come from the runs named in the README's results table.
      - The latch driver is a static latch written by a short pulse after
        each falling clock edge, with matched output stages whose pull-ups wait
        for the other side to fall, so the switch gates cross low. The cal
-       input has a static latch of its own. Feedthrough was 0.047 to 0.079 LSB
-       in design runs of the settle bench on the schematic array and 0.091 to
-       0.116 LSB on the extracted one in the CI run of cc749dd, so the row
-       stays open.
+       input has a static latch of its own (c/cb, written by a pass gate on c
+       and a clock and cal stack on cb), and gc is a static inverter of c, so
+       no write device touches gc. Each pull-down stack has its gc device at
+       the output and its latch device next to vss. Feedthrough is 0.038 LSB
+       at tt, 0.029 at ss and 0.041 at ff (settle bench design runs of
+       dff6b1f, extracted array).
      - settle bench, feedthrough (project row, at most 0.1 LSB at every
        corner)
 

@@ -167,7 +167,9 @@ The cal latch of the static driver raised its node through one NMOS pass gate
 against its keeper and did not reach the trip point within the 0.6 ns write
 pulse, so gc stayed high. The search saw no cell current on cal_a and ran
 every trim to code 15 (convert error 3.4 to 4.2 LSB in a whole run at tt).
-Each side of the cal latch is now written low by its own pass gate.
+Each side of the cal latch was then written low by its own pass gate. Since
+the feedthrough fix below, c is written low by its pass gate from cal and cb
+by a clock and cal stack.
 
 Static driver: feedthrough of the write pulse
 ---------------------------------------------
@@ -177,8 +179,29 @@ and from there through the output stages' gate-drain capacitance onto the
 switch gates (0.104 LSB at tt). Stronger latch pull-downs, smaller clock
 devices and a stronger gc pull-up brought it to 0.047 to 0.079 LSB on the
 schematic array. With the extracted array it reads 0.09 to 0.12 LSB (settle
-bench, tt, ss and ff), over the 0.1 LSB row at tt and ff, and stays on the
-pending list.
+bench, tt, ss and ff), over the 0.1 LSB row at tt and ff.
+
+A copy of the settle deck that saved the inner nodes (tt, code 0 held, 915b493)
+showed each write pulse lifting gc by 9 mV through the pass gate that wrote
+it, and the held-high latch node by 9 to 11 mV through its clock device. Both
+kicks reached the held-low switch gates by about 0.2 mV through the on devices
+of the pull-down stacks, and the common node of every on switch followed its
+gate, while vbp, vbc and the cascode sources moved by less than 0.01 mV. The
+cal latch is now c/cb with gc a static inverter of c, and each pull-down stack
+has its gc device at the output and its latch device next to vss. Feedthrough
+is 0.038 LSB at tt, 0.029 at ss and 0.041 at ff (settle bench design runs of
+dff6b1f, seed 1, extracted array).
+
+A first try of that change dropped the gc pass gate and wrote c both ways
+through its pass gate from cal. In a small deck of clk_buf and 23 drivers, gc
+stayed high whenever cal rose, at ss (1.7 V, -40 C) and ff (1.9 V, 125 C). cb
+is now written low by a clock and cal stack, and c follows through the keeper.
+
+Once the latch kicks no longer reached the gates, the carry glitch at ss,
+-40 C rose from 2.29 to 2.55 pVs and mid-scale settling from 2.06 to 2.12 ns
+(settle bench design runs). A 4 um gc pull-down device restores both but
+slows full-scale settling at ss, 125 C from 9.16 to 9.26 ns, so the device
+stays at 2 um. The glitch row keeps half of its 5 pVs.
 
 Full-scale settling at ss, 125 C, second round
 ----------------------------------------------
