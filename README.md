@@ -91,7 +91,12 @@ Rows of the project's own:
 
 The unit array is DRC clean (Magic and KLayout) and LVS matched in its own
 configuration, which ended SIGNOFF PASS, and the planted layout fault failed
-its LVS. Both planted faults of signoff/kadwell.toml were caught: the swapped
+its LVS. The unit array bench run on the extracted array and on its schematic
+(`signoff sim signoff/unit_array.toml unit_array --corner tt --samples 5`,
+with and without `--schematic`, at 915b493) gives the same 15 untrimmed cell
+currents, equal in every printed digit, in each of the five samples, because the
+capacitance-only extraction keeps the schematic's devices and their mismatch
+draws, so the untrimmed MSB-transition DNL of both is the same. Both planted faults of signoff/kadwell.toml were caught: the swapped
 trim bits fail trim_steps and the SAR sign fault fails the logic bench.
 `signoff run signoff/kadwell.toml` took 3857 s and the unit array 9 s, over the
 50-minute aim, with crossing runs of doc/crossings.rst sharing the cores at low
