@@ -7,8 +7,10 @@ specification's ranges differently, and each block's shortest bench was run
 there once, outside CI, with ``benches/crossings.toml`` (which adds these
 corners to the sign-off configuration) and
 ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 2``, the
-schematic blocks with the extracted unit array, at the commit that the README's
-results name. The samples are the first two fixed seeds.
+schematic blocks with the extracted unit array, at commit 7d0d0af (the commit of the README's results), during and after
+its CI run. The comparator runs use the first two fixed seeds, the others are
+nominal (``--samples 0``). The settle bench runs every corner at -40 C and
+125 C, so each cold and hot pair of a process gives the same settle runs.
 
 =================  ===========================================================
 Crossing           Conditions
@@ -22,35 +24,45 @@ fs_cold, fs_hot    fs, 1.7 V, -40 C and 125 C
 Results
 -------
 
-=========================  ==============  ===========================  =======
-Bench (row)                Crossing        Figure                       Verdict
-=========================  ==============  ===========================  =======
-trim (trim_steps)          ss_cold_rlow    0.009 LSB                    met
-trim (trim_steps)          ff_hot_low_vdd  0.025 LSB                    met
-trim (trim_steps)          sf_cold         0.007 LSB                    met
-trim (trim_steps)          sf_hot          0.018 LSB                    met
-trim (trim_steps)          fs_cold         0.015 LSB                    met
-trim (trim_steps)          fs_hot          0.022 LSB                    met
-stability (bias_stability) ss_cold_rlow    88.0 deg                     met
-stability (bias_stability) ff_hot_low_vdd  86.8 deg                     met
-stability (bias_stability) sf_cold         88.1 deg                     met
-stability (bias_stability) sf_hot          87.5 deg                     met
-stability (bias_stability) fs_cold         87.0 deg                     met
-stability (bias_stability) fs_hot          86.8 deg                     met
-comparator (comp_offset)   ss_cold_rlow    0.20 mV, gain 16.5 to 19.8   met
-comparator (comp_offset)   sf_cold         0.20 mV, gain 18.3 to 23.3   met
-comparator (comp_offset)   ff_hot_low_vdd  0.34 mV                      met
-=========================  ==============  ===========================  =======
+=========================  ==============  ===============================  =======
+Bench (row)                Crossing        Figure                           Verdict
+=========================  ==============  ===============================  =======
+trim (trim_steps)          ss_cold_rlow    0.012 LSB                        met
+trim (trim_steps)          ff_hot_low_vdd  0.021 LSB                        met
+trim (trim_steps)          sf_cold         0.010 LSB                        met
+trim (trim_steps)          sf_hot          0.021 LSB                        met
+trim (trim_steps)          fs_cold         0.012 LSB                        met
+trim (trim_steps)          fs_hot          0.023 LSB                        met
+stability (bias_stability) ss_cold_rlow    87.4 deg                         met
+stability (bias_stability) ff_hot_low_vdd  86.0 deg                         met
+stability (bias_stability) sf_cold         87.6 deg                         met
+stability (bias_stability) sf_hot          86.9 deg                         met
+stability (bias_stability) fs_cold         86.2 deg                         met
+stability (bias_stability) fs_hot          86.0 deg                         met
+startup (startup)          ss_cold_rlow    186 ns                           met
+startup (startup)          ff_hot_low_vdd  212 ns                           met
+startup (startup)          sf_cold         175 ns                           met
+startup (startup)          sf_hot          234 ns                           met
+startup (startup)          fs_cold         175 ns                           met
+startup (startup)          fs_hot          301 ns                           met
+comparator (comp_offset)   ss_cold_rlow    0.20 mV                          met
+comparator (comp_offset)   ff_hot_low_vdd  0.34 mV                          met
+comparator (comp_offset)   sf_cold         0.20 mV                          met
+comparator (comp_offset)   sf_hot          0.20 mV                          met
+comparator (comp_offset)   fs_cold         0.20 mV                          met
+comparator (comp_offset)   fs_hot          0.20 mV                          met
+settle (settle_fullscale)  ss_cold_rlow    4.39 ns at -40 C, 5.09 at 125 C  met
+settle (settle_fullscale)  ff_hot_low_vdd  6.13 ns at -40 C, 11.06 at 125 C missed
+settle (settle_fullscale)  sf, 1.7 V       5.28 ns at -40 C, 6.62 at 125 C  met
+settle (settle_fullscale)  fs, 1.7 V       5.09 ns at -40 C, 8.85 at 125 C  missed
+settle (settle_midscale)   every crossing  2.08 ns or less                  met
+settle (glitch)            every crossing  2.89 pVs or less                 met
+settle (feedthrough)       every crossing  0.057 LSB or less                met
+=========================  ==============  ===============================  =======
 
-The trim figures are the nominal runs. The comparator figures are the worse of
-the two seeds, and the sign-off seed that misses at ff (signoff/pending) is not
-among them.
-
-Not run yet
------------
-
-The comparator bench at the sf_hot, fs_cold and fs_hot
-crossings, and the settle and startup benches at every crossing, were not run
-before the session's CI run, because they would have shared its cores. The
-corners therefore do not count as closed, and the crossings stay in
-signoff/pending.
+Full-scale settling misses at 1.7 V and 125 C with ff and fs devices, as it
+does at ss (R15 and R23): the on switch leaves saturation at
+the top of the swing. It stays in signoff/pending with the sign-off figure,
+and the crossings stay listed there until it is mended. The whole and
+calibration benches were not run at the crossings, because each takes a
+quarter of an hour of a core.

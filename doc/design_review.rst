@@ -210,7 +210,12 @@ last column come from the runs named in the README's results table.
        runs on eight cores.
      - high
      - As R17, and the CI bar is 50 minutes with each configuration's time
-       printed.
+       printed. The settle run now starts its steps at cycle 50, the startup
+       run stops at 1.5 us and the long runs cap the ngspice step at 2 ns,
+       but the CI run of 7d0d0af still took 66 minutes (3933 s for
+       kadwell), because each calibration run takes 20 to 25 minutes of a
+       loaded core, most of it time points at the clock edges. This stays
+       open.
      - each configuration's time printed by .ci/run
    * - R22
      - model_agreement would have taken cell parameters from another deck,

@@ -246,6 +246,10 @@ with the clock stopped high, which is the bias still settling after en, and
 0.0015 LSB with it stopped low, against 0.5 LSB. A code change during the stop
 reaches the switches at the next falling edge.
 
+With the reworked cal latch (7d0d0af) the same run gives 0.0003 LSB with the
+clock stopped high and 0.0002 LSB with it stopped low, now that the bias has
+settled before the stop.
+
 Rows lost in the block rework
 -----------------------------
 

@@ -51,30 +51,30 @@ cal_done.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of commit
-cc749dd with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
-signoff/unit_array.toml). The unit array is the drawn and extracted layout
-(capacitance only, its units merged back into the schematic's devices); every
-other block is its schematic. Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C,
-resistors and capacitors high) and ff (1.9 V, 125 C, low); rows with mismatch
-use five fixed seeds. The run ended SIGNOFF FAIL only because four rows that
-miss were not yet on signoff/pending; they have been added since, with the
-figures below. Rows not met and parts not built are listed there.
+7d0d0af with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
+signoff/unit_array.toml), which exited 0 with SIGNOFF OPEN for kadwell and
+SIGNOFF PASS for the unit array. The unit array is the drawn and extracted
+layout (capacitance only, its units merged back into the schematic's
+devices); every other block is its schematic. Corners are tt (1.8 V, 27 C),
+ss (1.7 V, -40 C, resistors and capacitors high) and ff (1.9 V, 125 C, low);
+rows with mismatch use five fixed seeds. Rows not met and parts not built
+are listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners (conversion error after calibration) | 1 LSB | 0.058 LSB | 0.064 LSB | 0.077 LSB | extracted array | met |
-| output_sum (total current from cal_done on) | 1 LSB | 1.38 LSB | 1.26 LSB | 2.11 LSB | extracted array | not met |
-| precal_blocking (output movement before calibration) | 0.5 LSB | 0.59 LSB | 0.28 LSB | 0.92 LSB | extracted array | not met at tt and ff |
-| dnl_msb after trim, 5 samples | 0.5 LSB | 0.26 to 0.33 LSB | 0.25 to 0.82 LSB | 0.28 to 0.44 LSB | extracted array | not met in two ss samples |
-| dnl_msb_untrimmed (every trim at code 8), 5 samples | printed | 0.70 to 1.52 LSB over all corners | | | extracted array | stretch |
+| function_typical, function_corners (conversion error after calibration) | 1 LSB | 0.053 LSB | 0.069 LSB | 0.066 LSB | extracted array | met |
+| output_sum (total current from cal_done on) | 1 LSB | 1.49 LSB | 1.34 LSB | 2.28 LSB | extracted array | not met |
+| precal_blocking (output movement before calibration) | 0.5 LSB | 0.043 LSB | 0.025 LSB | 0.090 LSB | extracted array | met |
+| dnl_msb after trim, 5 samples | 0.5 LSB | 0.24 to 0.38 LSB | 0.23 to 0.42 LSB | 0.23 to 0.36 LSB | extracted array | met |
+| dnl_msb_untrimmed (every trim at code 8), 5 samples | printed | 0.76 to 1.53 LSB | 0.83 to 1.58 LSB | 0.67 to 1.45 LSB | extracted array | stretch |
 | search_cycles, first search and restart, 5 samples | 16 cycles | 16 | 16 | 16 | extracted array | met |
-| search_error, first search and restart, 5 samples | 1 step | 0 to 0.97 | 0 to 1.58 | up to 1.01 | extracted array | not met in three samples |
-| settle_fullscale (ss, 1.7 V) | 8 ns | | 6.42 ns at -40 C, 9.14 ns at 125 C | | extracted array | not met at 125 C |
-| settle_midscale (ss, 1.7 V) | 8 ns | | 2.07 ns at -40 C, 1.29 ns at 125 C | | extracted array | met |
-| glitch (stretch) | 5 pVs | 0.97 pVs | 2.30 pVs | 2.39 pVs | extracted array | met |
-| startup (en to 0.1 LSB) | 2000 ns | 660 ns | 362 ns | 860 ns | extracted array | met |
-| bias_stability (phase margin of the vbp loop) | 45 deg | 87.2 deg | 88.0 deg | 86.6 deg | schematic | met |
-| power, 2.1 MHz sine | 5 mW | 2.68 mW | | | extracted array | met |
+| search_error, first search and restart, 5 samples | 1 step | 0 | 0 | 0, and 1.07 in sample 2 | extracted array | not met in one ff sample |
+| settle_fullscale (ss, 1.7 V) | 8 ns | | 6.36 ns at -40 C, 9.16 ns at 125 C | | extracted array | not met at 125 C |
+| settle_midscale (ss, 1.7 V) | 8 ns | | 2.12 ns at -40 C, 1.33 ns at 125 C | | extracted array | met |
+| glitch (stretch) | 5 pVs | 0.92 pVs | 2.55 pVs | 2.40 pVs | extracted array | met |
+| startup (en to 0.1 LSB) | 2000 ns | 190 ns | 186 ns | 300 ns | extracted array | met |
+| bias_stability (phase margin of the vbp loop) | 45 deg | 86.6 deg | 87.4 deg | 86.0 deg | schematic | met |
+| power, 2.1 MHz sine | 5 mW | 2.79 mW | | | extracted array | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | logic | met |
 | area_unit_array | printed | 34,964 um2 | | | layout | printed |
 | model_agreement, cal_cycles, sfdr | | | | | | model not built |
@@ -84,23 +84,26 @@ Rows of the project's own:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| trim_steps (trim bench, every trim code step within 0.5 LSB plus or minus 0.25) | 0.25 LSB | 0.009 to 0.034 LSB | met |
+| trim_steps (trim bench, every trim code step within 0.5 LSB plus or minus 0.25) | 0.25 LSB | 0.012 to 0.021 LSB | met |
 | comp_offset_mv (comparator bench, residual input offset, 5 samples) | 0.4 mV | 0.10 to 0.58 mV, one ff sample over | not met |
-| feedthrough (settle bench, output movement with code 0 or 1023 held) | 0.1 LSB | 0.116 at tt, 0.091 at ss, 0.112 at ff | not met at tt and ff |
-| cell_spread (unit_array configuration, extracted array, 5 samples) | 3.75 LSB | 0.43 to 0.81 LSB | met |
+| feedthrough (settle bench, output movement with code 0 or 1023 held) | 0.1 LSB | 0.038 at tt, 0.029 at ss, 0.041 at ff | met |
+| cell_spread (unit_array configuration, extracted array, 5 samples) | 3.75 LSB | 0.46 to 0.81 LSB | met |
 
 The unit array is DRC clean (Magic and KLayout) and LVS matched in its own
-configuration, which ended SIGNOFF PASS, and the planted layout fault failed
-its LVS. The unit array bench run on the extracted array and on its schematic
+configuration, and the planted layout fault failed its LVS. The unit array
+bench run on the extracted array and on its schematic
 (`signoff sim signoff/unit_array.toml unit_array --corner tt --samples 5`,
 with and without `--schematic`, at 915b493) gives the same 15 untrimmed cell
-currents, equal in every printed digit, in each of the five samples, because the
-capacitance-only extraction keeps the schematic's devices and their mismatch
-draws, so the untrimmed MSB-transition DNL of both is the same. Both planted faults of signoff/kadwell.toml were caught: the swapped
-trim bits fail trim_steps and the SAR sign fault fails the logic bench.
-`signoff run signoff/kadwell.toml` took 3857 s and the unit array 9 s, over the
-50-minute aim, with crossing runs of doc/crossings.rst sharing the cores at low
-priority for part of the time. No later commit has been through .ci/run. The test line was "49 passed, 0 failed".
+currents, equal in every printed digit, in each of the five samples, because
+the capacitance-only extraction keeps the schematic's devices and their
+mismatch draws, so the untrimmed MSB-transition DNL of both is the same. Both
+planted faults of signoff/kadwell.toml were caught: the swapped trim bits fail
+trim_steps and the SAR sign fault fails the logic bench.
+`signoff run signoff/kadwell.toml` took 3933 s and the unit array 13 s, and
+the whole `.ci/run` 66 minutes on 8 cores, over the 50-minute aim; crossing
+runs of doc/crossings.rst shared the cores at low priority during its last
+twelve minutes, when only two calibration runs were left. The test line was
+"49 passed, 0 failed".
 
 Conversion error, output sum and pre-calibration movement are read once a
 cycle, 0.5 ns before the falling clock edge that moves the drivers, so they
