@@ -87,7 +87,7 @@ Rows of the project's own:
 | trim_steps (trim bench, every trim code step within 0.5 LSB plus or minus 0.25) | 0.25 LSB | 0.012 to 0.021 LSB | met |
 | comp_offset_mv (comparator bench, residual input offset, 5 samples) | 0.4 mV | 0.10 to 0.58 mV, one ff sample over | not met |
 | feedthrough (settle bench, output movement with code 0 or 1023 held) | 0.1 LSB | 0.038 at tt, 0.029 at ss, 0.041 at ff | met |
-| cell_spread (unit_array configuration, extracted array, 5 samples) | 3.75 LSB | 0.46 to 0.81 LSB | met |
+| cell_spread (unit_array configuration, extracted array, 5 samples) | 3.75 LSB | 0.43 to 0.81 LSB | met |
 
 The unit array is DRC clean (Magic and KLayout) and LVS matched in its own
 configuration, and the planted layout fault failed its LVS. The unit array
