@@ -54,6 +54,12 @@ proc runs::write_deck {name title includes body} {
     return $path
 }
 
+# Transient to stop; the step is capped at 2 ns between clock edges, where
+# nothing moves and the default cap of 0.5 ns only adds time points
+proc runs::tran {stop} {
+    return "tran 0.5n [format %.6gn [expr {$stop * 1e9}]] 0 2n"
+}
+
 # Runs a deck in the run folder; any error line or a missing table fails.
 proc runs::ngspice {deck table} {
     set log [file rootname $deck].log
@@ -199,7 +205,7 @@ proc runs::calibration {name stop} {
         ".control" \
         "set num_threads=1" \
         "save [join $saves { }]" \
-        "tran 0.5n [format %.6gn [expr {$stop * 1e9}]] 0 2n" \
+        [runs::tran $stop] \
         {*}$lets \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -219,7 +225,7 @@ proc runs::levels {name segments} {
         ".control" \
         "set num_threads=1" \
         "save v(outp) v(outn) v(xdut.cal_a) v(xdut.cal_b) i(vsupply)" \
-        "tran 0.5n [format %.6gn [expr {$stop * 1e9}]] 0 2n" \
+        [runs::tran $stop] \
         "let vdiff = v(outp) - v(outn)" \
         "let vsense = v(xdut.cal_b) - v(xdut.cal_a)" \
         "let vout_n = v(outn)" \
