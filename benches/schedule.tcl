@@ -14,8 +14,8 @@ namespace eval schedule {
     variable en_time 20e-9
     variable precal_codes {0 1023 341 682 0 1023 512 511}
     variable precal_first 100e-9
-    # precal_blocking is read from here on, once every cell is within
-    # 0.03 LSB of its final current (start-up)
+    # precal_blocking is read from here on, after start-up (186 to 300 ns to
+    # 0.1 LSB of one cell over the corners, startup bench)
     variable precal_window 450e-9
     variable start_time 600e-9
     variable codes {0 1023 511 512 255 768 63 64 959 960 341 682}

@@ -47,8 +47,8 @@ C {devices/lab_pin.sym} -540 160 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {cascode diode, 4 x 1.68/1.2 at 80 uA:
 nine times the array cascode's
 current density, and four in
-parallel for a vbc time constant
-of about 60 ns at ff, 125 C. Its extra Vsg
+parallel for a quarter of the
+impedance on vbc. Its extra Vsg
 leaves each source 0.34 V at -40 C
 and 0.46 V at 125 C (ss, 1.7 V),
 about 0.1 V over saturation} -560 -300 0 0 0.2 0.2 {}
