@@ -104,11 +104,13 @@ signoff: all
 
 # Each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_cold_rlow ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot
+# Nominal runs, except the comparator, whose offset needs mismatch
 CROSSING_BENCHES := trim settle startup stability comparator
 crossings: all
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 2 \
+		samples=0; [ $$bench = comparator ] && samples=2; \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples $$samples \
 			--out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1; \
 		echo "$$bench $$corner: $$(grep -E '^(row|$$bench )' build/crossings/$$bench-$$corner.log | tr '\n' ' ')"; \
 		done; done
