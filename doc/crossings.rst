@@ -6,7 +6,8 @@ and ff (1.9 V, 125 C, low). The crossings below pair the ends of the
 specification's ranges differently, and each block's shortest bench was run
 there once, outside CI, with ``benches/crossings.toml`` (which adds these
 corners to the sign-off configuration) and
-``signoff sim benches/crossings.toml BENCH --corner NAME --samples 2``, the
+``make crossings`` (``signoff sim benches/crossings.toml BENCH --corner NAME``,
+with ``--samples 2`` for the comparator and ``--samples 0`` otherwise), the
 schematic blocks with the extracted unit array, at commit 7d0d0af (the commit of the README's results), during and after
 its CI run. The comparator runs use the first two fixed seeds, the others are
 nominal (``--samples 0``). The settle bench runs every corner at -40 C and

@@ -262,8 +262,8 @@ last column come from the runs named in the README's results table.
        and a clock and cal stack on cb), and gc is a static inverter of c, so
        no write device touches gc. Each pull-down stack has its gc device at
        the output and its latch device next to vss. Feedthrough is 0.038 LSB
-       at tt, 0.029 at ss and 0.041 at ff (settle bench design runs of
-       dff6b1f, extracted array).
+       at tt, 0.029 at ss and 0.041 at ff (CI run of 7d0d0af, extracted
+       array).
      - settle bench, feedthrough (project row, at most 0.1 LSB at every
        corner)
 
@@ -290,7 +290,8 @@ cases below (doc/failures.rst has the runs).
        searches ran on a moving cascode bias.
      - high
      - The vbc diode and its mirror carry 80 uA at the same current density,
-       with half the MOS capacitor. Start-up to 0.1 LSB is 260 ns at tt.
+       with half the MOS capacitor. Start-up to 0.1 LSB is 186 to 300 ns and
+       precal_blocking 0.025 to 0.090 LSB (CI run of 7d0d0af).
      - startup bench; whole bench, precal_blocking at every corner
    * - R28
      - The first search after power-up decided its first bit wrongly in two
@@ -300,13 +301,15 @@ cases below (doc/failures.rst has the runs).
        first auto-zero.
      - high
      - A 70 uA divider, on only while comp_en is high. Both ss samples now
-       find the ideal code in the first search and the restart.
+       find the ideal code in the first search and the restart, and dnl_msb
+       is 0.23 to 0.42 LSB (CI run of 7d0d0af).
      - calibration bench, search_error and dnl_msb (first search from a cold
        comparator, restart six cycles after cal_done); comparator bench
    * - R29
      - The total output current creeps by about 1 LSB over ten cycles after
        cal_done, because the hand-over kicks vbc through the cascodes' gate
-       capacitance and vbc and vbp relax over about 70 ns.
+       capacitance and vbc and vbp relax over about 70 ns (a DC-point deck
+       design run at ss); 1.34 to 2.28 LSB in the CI run of 7d0d0af.
      - high
      - Not fixed. Faster vbc diodes shortened the start-up but not the
        creep. A buffered vbc or cascode gates out of reach of the hand-over

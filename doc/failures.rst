@@ -247,8 +247,8 @@ with the clock stopped high, which is the bias still settling after en, and
 reaches the switches at the next falling edge.
 
 With the reworked cal latch (7d0d0af) the same run gives 0.0003 LSB with the
-clock stopped high and 0.0002 LSB with it stopped low, now that the bias has
-settled before the stop.
+clock stopped high and 0.0002 LSB with it stopped low (``make stopped-clock``,
+tt, schematic).
 
 Rows lost in the block rework
 -----------------------------
@@ -319,7 +319,8 @@ run of the calibration bench's DC-point deck (ss, seed 1, with signoff's
 start-up file) shows the mechanism: every event that moves a cell's current
 or drain voltage (there the trim word, the pedestals and the hand-over from
 the sense nodes) kicks vbc by several mV through the cascodes' gate
-capacitance, about 17 pF for the array against 12 pF of MOS capacitor, and
+capacitance, an estimated 17 pF for the array's 900 cascodes against 12 pF
+of MOS capacitor, and
 vbc and with it vbp relax with a time constant of about 70 ns at ss, -40 C,
 which the output current follows. Three attempts are recorded: the
 comparator's own bias line (R14, which removed the 4.6 LSB dip), four times
@@ -343,3 +344,17 @@ the bias relaxation of R29. The worst transition of both samples lies
 elsewhere, so neither figure changed, but a longer settling segment before
 the first DC point is needed before the first transition can be trusted to
 0.01 LSB. It stands as R30 in doc/design_review.rst.
+
+CI time still over 50 minutes
+-----------------------------
+
+The settle run now starts its steps at cycle 50 instead of 100, the startup
+run stops at 1.5 us instead of 3 us, and the calibration, whole and startup
+runs cap the ngspice step at 2 ns, which cut the calibration deck's time
+points by about 6%. The CI run of 7d0d0af still took 3933 s for kadwell and
+66 minutes in all. Each calibration run takes 20 to 25 minutes of a loaded
+core, and a histogram of its time points (CI run of cc749dd) put about 75 of
+every 90 points per cycle in the 2 ns after the clock edges, where the
+drivers, the comparator and the logic's bridges switch. Fewer points at the
+edges, or the points deck started earlier now that the bias settles in
+300 ns, are the options left (R21).

@@ -102,7 +102,7 @@ trim_steps and the SAR sign fault fails the logic bench.
 `signoff run signoff/kadwell.toml` took 3933 s and the unit array 13 s, and
 the whole `.ci/run` 66 minutes on 8 cores, over the 50-minute aim; crossing
 runs of doc/crossings.rst shared the cores at low priority during its last
-twelve minutes, when only two calibration runs were left. The test line was
+ten minutes or so, when only two calibration runs were left. The test line was
 "49 passed, 0 failed".
 
 Conversion error, output sum and pre-calibration movement are read once a
