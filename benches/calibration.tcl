@@ -80,8 +80,10 @@ for {set code 0} {$code < 16} {incr code} {
 }
 set sweep_first 2
 set hold $runs::dc_hold
+# The first points follow the pedestals and the trim word by 12 cycles, as the
+# cascode bias takes about 70 ns to recover from the hand-over
 foreach word [list $trims $mid] {
-    lappend segments [dict create cycles 4 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped 1]
+    lappend segments [dict create cycles 12 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped 1]
     foreach code $codes_dc {
         lappend segments [dict create cycles $hold unary [expr {(1 << ($code >> 6)) - 1}] \
             binary [expr {$code & 63}] cal_sel 0 cal_bin 0 trims $word ped 1]
