@@ -212,10 +212,10 @@ last column come from the runs named in the README's results table.
      - As R17, and the CI bar is 50 minutes with each configuration's time
        printed. The settle run now starts its steps at cycle 50, the startup
        run stops at 1.5 us and the long runs cap the ngspice step at 2 ns,
-       but the CI run of 7d0d0af still took 66 minutes (3933 s for
-       kadwell), because each calibration run takes 20 to 25 minutes of a
-       loaded core, most of it time points at the clock edges. This stays
-       open.
+       and the decks with the logic keep the analog trtol of 7, which
+       ngspice lowers to 1 wherever an XSPICE device is present. A whole run
+       now takes 7 to 8 minutes and a calibration run about 11 minutes of a
+       loaded core (signoff run --only spec at 7bc462a, 1825 s).
      - each configuration's time printed by .ci/run
    * - R22
      - model_agreement would have taken cell parameters from another deck,
@@ -322,7 +322,8 @@ cases below (doc/failures.rst has the runs).
        of R29. dnl_msb itself moved by 0.0003 LSB, as the worst transition
        lies elsewhere.
      - medium
-     - Not fixed yet: a longer settling segment before the first DC point,
-       or the fix of R29.
+     - The segment that applies the trim word lasts 12 cycles instead of 4.
+       With the hold doubled no transition moves by more than 0.009 LSB
+       (make dc-hold at 7bc462a).
      - make dc-hold (calibration bench at tt with KADWELL_DC_HOLD=4,
        samples 1 and 2), recorded in doc/failures.rst

@@ -345,8 +345,17 @@ elsewhere, so neither figure changed, but a longer settling segment before
 the first DC point is needed before the first transition can be trusted to
 0.01 LSB. It stands as R30 in doc/design_review.rst.
 
-CI time still over 50 minutes
------------------------------
+The segment that applies the trim word and the pedestals now lasts 12 cycles
+instead of 4. ``make dc-hold`` at 7bc462a (four-cycle hold, tt, samples 1 and
+2) against the tt runs of ``signoff run signoff/kadwell.toml --only spec`` at
+the same commit (two-cycle hold) moved no transition by more than 0.009 LSB,
+the first one by 0.002 and 0.001 LSB, and dnl_msb from 0.3327 to 0.3327 LSB
+and from 0.2521 to 0.2551 LSB. The make target ends with exit status 1
+because model_agreement has no value yet (the model is not built), which
+signoff sim counts as a row not measured.
+
+CI time over 50 minutes
+-----------------------
 
 The settle run now starts its steps at cycle 50 instead of 100, the startup
 run stops at 1.5 us instead of 3 us, and the calibration, whole and startup
@@ -358,3 +367,24 @@ every 90 points per cycle in the 2 ns after the clock edges, where the
 drivers, the comparator and the logic's bridges switch. Fewer points at the
 edges, or the points deck started earlier now that the bias settles in
 300 ns, are the options left (R21).
+
+The log of every deck with the logic in it holds the line "Reducing trtol to
+1 for xspice 'A' devices": ngspice lowers the truncation-error tolerance of the
+whole circuit from 7 to 1 as soon as one XSPICE device is present, so the
+calibration and whole decks were run seven times tighter than every
+analog-only deck. They now set ``xtrtol=7`` before the transient. On the first
+900 ns of the calibration deck at tt (no mismatch, design runs on copies of
+the deck of 4d59019 with signoff's start-up file) the time points fell from
+10,412 to 5,175 and the run time from 181 s to 87 s, and the full calibration deck gave the same 15 trim
+codes as with trtol 1. Two other changes were tried on the same 900 ns and
+dropped. A clock with smooth tanh edges, which give ngspice no breakpoints,
+cut the points by 19% at trtol 1 and to 1,825 at trtol 7, but the full deck then ended 9 of 15 cells on other
+codes, one of them on 14 instead of 7, because the comparator's switching was
+no longer followed closely. Device bypass saved 6% and moved the idle output
+by 0.8 mV. Gear integration took 30% more points.
+
+With trtol 7 the whole runs take 7 to 8 minutes and the calibration runs about
+11 minutes of a loaded core, and ``signoff run signoff/kadwell.toml --only
+spec`` at 7bc462a took 1825 s, where the whole signoff run of 7d0d0af (faults
+included) took 3933 s. Every figure stayed within a few thousandths of that
+CI run.

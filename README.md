@@ -50,23 +50,24 @@ cal_done.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit
-7d0d0af with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
-signoff/unit_array.toml), which exited 0 with SIGNOFF OPEN for kadwell and
-SIGNOFF PASS for the unit array. The unit array is the drawn and extracted
-layout (capacitance only, its units merged back into the schematic's
-devices); every other block is its schematic. Corners are tt (1.8 V, 27 C),
-ss (1.7 V, -40 C, resistors and capacitors high) and ff (1.9 V, 125 C, low);
-rows with mismatch use five fixed seeds. Rows not met and parts not built
-are listed in signoff/pending.
+Every figure below comes from one run of `signoff run signoff/kadwell.toml
+--only spec` at commit 7bc462a (every row, no faults), which ended with every
+failing item in signoff/pending. The unit array is the drawn and extracted
+layout (capacitance only, its units merged back into the schematic's devices);
+every other block is its schematic. signoff's own table (spec/table.md) says
+"on the schematic" for every row, but the netlist it simulated for the unit
+array (build/signoff/kadwell/netlists/unit_array.spice) is the extraction.
+Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high)
+and ff (1.9 V, 125 C, low); rows with mismatch use five fixed seeds. Rows not
+met and parts not built are listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners (conversion error after calibration) | 1 LSB | 0.053 LSB | 0.069 LSB | 0.066 LSB | extracted array | met |
-| output_sum (total current from cal_done on) | 1 LSB | 1.49 LSB | 1.34 LSB | 2.28 LSB | extracted array | not met |
+| function_typical, function_corners (conversion error after calibration) | 1 LSB | 0.054 LSB | 0.071 LSB | 0.066 LSB | extracted array | met |
+| output_sum (total current from cal_done on) | 1 LSB | 1.46 LSB | 1.36 LSB | 2.27 LSB | extracted array | not met |
 | precal_blocking (output movement before calibration) | 0.5 LSB | 0.043 LSB | 0.025 LSB | 0.090 LSB | extracted array | met |
-| dnl_msb after trim, 5 samples | 0.5 LSB | 0.24 to 0.38 LSB | 0.23 to 0.42 LSB | 0.23 to 0.36 LSB | extracted array | met |
-| dnl_msb_untrimmed (every trim at code 8), 5 samples | printed | 0.76 to 1.53 LSB | 0.83 to 1.58 LSB | 0.67 to 1.45 LSB | extracted array | stretch |
+| dnl_msb after trim, 5 samples | 0.5 LSB | 0.23 to 0.39 LSB | 0.22 to 0.42 LSB | 0.22 to 0.36 LSB | extracted array | met |
+| dnl_msb_untrimmed (every trim at code 8), 5 samples | printed | 0.76 to 1.53 LSB | 0.83 to 1.57 LSB | 0.67 to 1.45 LSB | extracted array | stretch |
 | search_cycles, first search and restart, 5 samples | 16 cycles | 16 | 16 | 16 | extracted array | met |
 | search_error, first search and restart, 5 samples | 1 step | 0 | 0 | 0, and 1.07 in sample 2 | extracted array | not met in one ff sample |
 | settle_fullscale (ss, 1.7 V) | 8 ns | | 6.36 ns at -40 C, 9.16 ns at 125 C | | extracted array | not met at 125 C |
