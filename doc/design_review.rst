@@ -215,7 +215,8 @@ last column come from the runs named in the README's results table.
        and the decks with the logic keep the analog trtol of 7, which
        ngspice lowers to 1 wherever an XSPICE device is present. A whole run
        now takes 7 to 8 minutes and a calibration run about 11 minutes of a
-       loaded core (signoff run --only spec at 7bc462a, 1825 s).
+       loaded core. The CI run of d024ff2 took 1766 s, 1751 s of it for
+       kadwell.
      - each configuration's time printed by .ci/run
    * - R22
      - model_agreement would have taken cell parameters from another deck,

@@ -387,4 +387,4 @@ With trtol 7 the whole runs take 7 to 8 minutes and the calibration runs about
 11 minutes of a loaded core, and ``signoff run signoff/kadwell.toml --only
 spec`` at 7bc462a took 1825 s, where the whole signoff run of 7d0d0af (faults
 included) took 3933 s. Every figure stayed within a few thousandths of that
-CI run.
+CI run. The whole ``.ci/run`` of d024ff2 on a fresh clone then took 1766 s.

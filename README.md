@@ -50,9 +50,12 @@ cal_done.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/kadwell.toml
---only spec` at commit 7bc462a (every row, no faults), which ended with every
-failing item in signoff/pending. The unit array is the drawn and extracted
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit
+d024ff2 with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
+signoff/unit_array.toml), which exited 0 with SIGNOFF OPEN for kadwell and
+SIGNOFF PASS for the unit array. An earlier `signoff run
+signoff/kadwell.toml --only spec` at 7bc462a, with the same benches, gave the
+same values. The unit array is the drawn and extracted
 layout (capacitance only, its units merged back into the schematic's devices);
 every other block is its schematic. signoff's own table (spec/table.md) says
 "on the schematic" for every row, but the netlist it simulated for the unit
@@ -100,11 +103,9 @@ the capacitance-only extraction keeps the schematic's devices and their
 mismatch draws, so the untrimmed MSB-transition DNL of both is the same. Both
 planted faults of signoff/kadwell.toml were caught: the swapped trim bits fail
 trim_steps and the SAR sign fault fails the logic bench.
-`signoff run signoff/kadwell.toml` took 3933 s and the unit array 13 s, and
-the whole `.ci/run` 66 minutes on 8 cores, over the 50-minute aim; crossing
-runs of doc/crossings.rst shared the cores at low priority during its last
-ten minutes or so, when only two calibration runs were left. The test line was
-"49 passed, 0 failed".
+`signoff run signoff/kadwell.toml` took 1751 s and the unit array 9 s, and the
+whole `.ci/run` 1766 s (29 minutes) on 8 cores. The test line was "49 passed,
+0 failed".
 
 Conversion error, output sum and pre-calibration movement are read once a
 cycle, 0.5 ns before the falling clock edge that moves the drivers, so they
