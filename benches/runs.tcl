@@ -54,10 +54,6 @@ proc runs::write_deck {name title includes body} {
     return $path
 }
 
-# ngspice drops trtol from 7 to 1 in any deck that holds an XSPICE device,
-# which doubles the time points of the decks with the logic. set xtrtol=7 keeps
-# the default that the analog-only decks run with.
-
 # Transient to stop; the step is capped at 2 ns between clock edges, where
 # nothing moves and the default cap of 0.5 ns only adds time points
 proc runs::tran {stop} {
@@ -208,7 +204,6 @@ proc runs::calibration {name stop} {
         "xnext_n outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1" \
         ".control" \
         "set num_threads=1" \
-        "set xtrtol=7" \
         "save [join $saves { }]" \
         [runs::tran $stop] \
         {*}$lets \
