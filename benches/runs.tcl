@@ -154,10 +154,10 @@ proc runs::trim_word {table t vdd} {
     return $word
 }
 
-# Calibration timing: en at 20 ns, start at 450 ns, when the array current is
-# within about 0.3% of final (start-up to 0.1 LSB takes 360 to 860 ns over the
-# corners, a slow tail common to cell and reference), and a second start 6 cycles after
-# cal_done, when the sense nodes have discharged, that searches cell 0 again.
+# Calibration timing: en at 20 ns, start at 450 ns, after start-up (186 to
+# 300 ns to 0.1 LSB of one cell over the corners, startup bench), and a second
+# start 6 cycles after cal_done, when the sense nodes have discharged, that
+# searches cell 0 again.
 namespace eval runs {
     variable start_time 450e-9
     variable restart_time [expr {450e-9 + 2460e-9}]

@@ -318,7 +318,7 @@ N 1540 1020 1540 1040 {lab=vss}
 N 1520 990 1500 990 {lab=vss}
 C {devices/lab_pin.sym} 1500 990 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {vref about 0.53 vdd from
-an about 70 uA divider that en
+a divider of about 70 uA that en
 switches off. It must be stiff:
 the first auto-zero after en
 charges the four reset nodes
