@@ -214,7 +214,7 @@ last column come from the runs named in the README's results table.
        run stops at 1.5 us and the long runs cap the ngspice step at 2 ns,
        and the decks with the logic keep the analog trtol of 7, which
        ngspice lowers to 1 wherever an XSPICE device is present. A whole run
-       now takes 7 to 8 minutes and a calibration run about 11 minutes of a
+       now takes 7 to 8 minutes and a calibration run 11 to 13 minutes of a
        loaded core. The CI run of d024ff2 took 1766 s, 1751 s of it for
        kadwell.
      - each configuration's time printed by .ci/run

@@ -361,30 +361,32 @@ The settle run now starts its steps at cycle 50 instead of 100, the startup
 run stops at 1.5 us instead of 3 us, and the calibration, whole and startup
 runs cap the ngspice step at 2 ns, which cut the calibration deck's time
 points by about 6%. The CI run of 7d0d0af still took 3933 s for kadwell and
-66 minutes in all. Each calibration run takes 20 to 25 minutes of a loaded
+66 minutes in all. Each calibration run took 20 to 25 minutes of a loaded
 core, and a histogram of its time points (CI run of cc749dd) put about 75 of
 every 90 points per cycle in the 2 ns after the clock edges, where the
-drivers, the comparator and the logic's bridges switch. Fewer points at the
-edges, or the points deck started earlier now that the bias settles in
-300 ns, are the options left (R21).
+drivers, the comparator and the logic's bridges switch.
 
-The log of every deck with the logic in it holds the line "Reducing trtol to
-1 for xspice 'A' devices": ngspice lowers the truncation-error tolerance of the
+The log of every deck with the logic in it held the line "Reducing trtol to 1
+for xspice 'A' devices": ngspice lowers the truncation-error tolerance of the
 whole circuit from 7 to 1 as soon as one XSPICE device is present, so the
-calibration and whole decks were run seven times tighter than every
-analog-only deck. They now set ``xtrtol=7`` before the transient. On the first
-900 ns of the calibration deck at tt (no mismatch, design runs on copies of
-the deck of 4d59019 with signoff's start-up file) the time points fell from
-10,412 to 5,175 and the run time from 181 s to 87 s, and the full calibration deck gave the same 15 trim
-codes as with trtol 1. Two other changes were tried on the same 900 ns and
-dropped. A clock with smooth tanh edges, which give ngspice no breakpoints,
-cut the points by 19% at trtol 1 and to 1,825 at trtol 7, but the full deck then ended 9 of 15 cells on other
-codes, one of them on 14 instead of 7, because the comparator's switching was
-no longer followed closely. Device bypass saved 6% and moved the idle output
-by 0.8 mV. Gear integration took 30% more points.
+calibration and whole decks ran seven times tighter than every analog-only
+deck. signoff/kadwell.toml now puts ``set xtrtol=7`` into ngspice's start-up
+file, which keeps the default in every deck. On the first 900 ns of the
+calibration deck at tt (no mismatch, design runs on copies of the deck of
+4d59019 with signoff's start-up file) the time points fell from 10,412 to
+5,175 and the run time from 181 s to 87 s, and the full calibration deck gave
+the same 15 trim codes as with trtol 1.
 
-With trtol 7 the whole runs take 7 to 8 minutes and the calibration runs about
-11 minutes of a loaded core, and ``signoff run signoff/kadwell.toml --only
-spec`` at 7bc462a took 1825 s, where the whole signoff run of 7d0d0af (faults
-included) took 3933 s. Every figure stayed within a few thousandths of that
-CI run. The whole ``.ci/run`` of d024ff2 on a fresh clone then took 1766 s.
+Three other changes were tried on the same 900 ns and dropped. A clock with
+smooth tanh edges, which give ngspice no breakpoints, cut the points by 19% at
+trtol 1 and to 1,825 at trtol 7, but the full deck then ended 9 of 15 cells on
+other codes, one of them on 14 instead of 7, because the comparator's
+switching was no longer followed closely. Device bypass saved 6% of the run
+time and moved outn by 0.8 mV at 889 ns, during the search of cell 2. Gear
+integration took 32% more points.
+
+With trtol 7 a whole run takes 7 to 8 minutes and a calibration run 11 to 13
+minutes of a loaded core (CI run of d024ff2), against 16 minutes for a whole
+run in the first landing's CI and the 20 to 25 above. Every figure of that CI
+run is within a few thousandths of the CI run of 7d0d0af, and the whole
+``.ci/run`` took 1766 s.
