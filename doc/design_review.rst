@@ -213,10 +213,10 @@ last column come from the runs named in the README's results table.
        printed. The settle run now starts its steps at cycle 50, the startup
        run stops at 1.5 us and the long runs cap the ngspice step at 2 ns,
        and the decks with the logic keep the analog trtol of 7, which
-       ngspice lowers to 1 wherever an XSPICE device is present. A whole run
-       now takes 7 to 8 minutes and a calibration run 11 to 13 minutes of a
-       loaded core. The CI run of d024ff2 took 1766 s, 1751 s of it for
-       kadwell.
+       ngspice lowers to 1 wherever an XSPICE device is present. In the CI
+       run of 7d9fa44 a whole run took 5 to 6 minutes and a calibration run
+       7 to 9 minutes of a loaded core, and the CI run took 1313 s, 1299 s
+       of it for kadwell.
      - each configuration's time printed by .ci/run
    * - R22
      - model_agreement would have taken cell parameters from another deck,

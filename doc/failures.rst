@@ -385,8 +385,11 @@ switching was no longer followed closely. Device bypass saved 6% of the run
 time and moved outn by 0.8 mV at 889 ns, during the search of cell 2. Gear
 integration took 32% more points.
 
-With trtol 7 a whole run takes 7 to 8 minutes and a calibration run 11 to 13
-minutes of a loaded core (CI run of d024ff2), against 16 minutes for a whole
-run in the first landing's CI and the 20 to 25 above. Every figure of that CI
-run is within a few thousandths of the CI run of 7d0d0af, and the whole
-``.ci/run`` took 1766 s.
+With trtol 7 a whole run took 7 to 8 minutes and a calibration run 11 to 13
+minutes of a loaded core in the CI run of d024ff2, against 16 minutes for a
+whole run in the first landing's CI and the 20 to 25 above; that CI run took
+1766 s. In the CI run of 7d9fa44, with the setting moved into signoff's
+start-up file, a whole run took 5 to 6 minutes and a calibration run (its
+logic deck and its DC-points deck) 7 to 9 minutes, and the whole ``.ci/run``
+took 1313 s. Every figure of both CI runs is within a few thousandths of the
+CI run of 7d0d0af, and the two give the same figures.

@@ -51,7 +51,7 @@ cal_done.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of commit
-d024ff2 with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
+7d9fa44 with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
 signoff/unit_array.toml), which exited 0 with SIGNOFF OPEN for kadwell and
 SIGNOFF PASS for the unit array. An earlier `signoff run
 signoff/kadwell.toml --only spec` at 7bc462a, with the same benches, gave the
@@ -103,8 +103,8 @@ the capacitance-only extraction keeps the schematic's devices and their
 mismatch draws, so the untrimmed MSB-transition DNL of both is the same. Both
 planted faults of signoff/kadwell.toml were caught: the swapped trim bits fail
 trim_steps and the SAR sign fault fails the logic bench.
-`signoff run signoff/kadwell.toml` took 1751 s and the unit array 9 s, and the
-whole `.ci/run` 1766 s (29 minutes) on 8 cores. The test line was "49 passed,
+`signoff run signoff/kadwell.toml` took 1299 s and the unit array 9 s, and the
+whole `.ci/run` 1313 s (22 minutes) on 8 cores. The test line was "49 passed,
 0 failed".
 
 Conversion error, output sum and pre-calibration movement are read once a
