@@ -80,8 +80,10 @@ for {set code 0} {$code < 16} {incr code} {
 }
 set sweep_first 2
 set hold $runs::dc_hold
-# The first points follow the pedestals and the trim word by 12 cycles, as the
-# cascode bias takes about 70 ns to recover from the hand-over
+# The first points follow the pedestals and the trim word by 12 cycles: their
+# kick on vbc and vbp relaxes with a time constant of about 70 ns at ss, -40 C
+# (doc/failures.rst, output sum after the hand-over), and with 12 cycles a
+# doubled hold moved no MSB transition by more than 0.009 LSB (make dc-hold)
 foreach word [list $trims $mid] {
     lappend segments [dict create cycles 12 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped 1]
     foreach code $codes_dc {
