@@ -53,11 +53,10 @@ cal_done.
 Every figure below comes from one run of `.ci/run` on a fresh clone of commit
 7d9fa44 with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
 signoff/unit_array.toml), which exited 0 with SIGNOFF OPEN for kadwell and
-SIGNOFF PASS for the unit array. An earlier `signoff run
-signoff/kadwell.toml --only spec` at 7bc462a, with the same benches, gave the
-same values. The unit array is the drawn and extracted
-layout (capacitance only, its units merged back into the schematic's devices);
-every other block is its schematic. signoff's own table (spec/table.md) says
+SIGNOFF PASS for the unit array. The CI run of d024ff2, which set the
+same trtol in the decks themselves, gave the same values. The unit array is
+the drawn and extracted layout (capacitance only, its units merged back into
+the schematic's devices); every other block is its schematic. signoff's own table (spec/table.md) says
 "on the schematic" for every row, but the netlist it simulated for the unit
 array (build/signoff/kadwell/netlists/unit_array.spice) is the extraction.
 Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high)
