@@ -391,5 +391,9 @@ whole run in the first landing's CI and the 20 to 25 above; that CI run took
 1766 s. In the CI run of 7d9fa44, with the setting moved into signoff's
 start-up file, a whole run took 5 to 6 minutes and a calibration run (its
 logic deck and its DC-points deck) 7 to 9 minutes, and the whole ``.ci/run``
-took 1313 s. Every figure of both CI runs is within a few thousandths of the
-CI run of 7d0d0af, and the two give the same figures.
+took 1313 s. The two CI runs give the same figures. Against the CI run of
+7d0d0af, as rounded in the README, they moved by up to 0.03 LSB (output_sum
+1.49 to 1.46 LSB at tt, 2.28 to 2.27 at ff; function 0.069 to 0.071 LSB at
+ss). output_sum and the conversion error come from the whole deck, where
+only trtol changed between those commits; the dnl_msb figures also saw the DC
+points' 12-cycle settle (R30).
