@@ -3,6 +3,7 @@
 # then the DC points of the same cells: search rows and MSB-transition DNL
 
 source [file join [file dirname [file normalize [info script]]] runs.tcl]
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 set vdd $env(SIGNOFF_VDD)
 set period $schedule::period
@@ -79,6 +80,9 @@ for {set code 0} {$code < 16} {incr code} {
     lappend segments [dict replace $warm cycles 2 trims $code]
 }
 set sweep_first 2
+set count [llength $codes_dc]
+set trimmed_first [expr {$sweep_first + 17}]
+set untrimmed_first [expr {$trimmed_first + $count + 1}]
 set hold $runs::dc_hold
 # The first points follow the pedestals and the trim word by 12 cycles: their
 # kick on vbc and vbp relaxes with a time constant of about 70 ns at ss, -40 C
@@ -91,14 +95,44 @@ foreach word [list $trims $mid] {
             binary [expr {$code & 63}] cal_sel 0 cal_bin 0 trims $word ped 1]
     }
 }
-set points [runs::levels calibration_points $segments]
+
+# Cell parameters for the model, same instances. Each unary cell in turn is
+# alone on outp at trim 0 and then with each trim bit alone, while another
+# cell sits alone on cal_a at trim 0 (the current near the calibration node
+# voltage, read at the end of the turn); then each binary cell alone on outp,
+# and each unary cell again with the pedestals on. A trim bit acts at once and
+# moves outp by a few LSB, so its point holds one cycle; a point that moves a
+# switch holds two, because the drivers act half a cycle in.
+set places [dict create]
+set zero [dict create unary 0 binary 0 cal_sel 0 cal_bin 0 trims 0 ped 0]
+lappend segments [dict replace $zero cycles 12]
+for {set cell 0} {$cell < 15} {incr cell} {
+    set turn [dict replace $zero unary [expr {1 << $cell}] cal_sel [expr {1 << (($cell + 7) % 15)}]]
+    dict set places base $cell [llength $segments]
+    lappend segments [dict replace $turn cycles $hold]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set places step $cell $bit [llength $segments]
+        lappend segments [dict replace $turn cycles 1 trims [expr {1 << (4 * $cell + $bit)}]]
+    }
+    dict set places cal [expr {($cell + 7) % 15}] [expr {[llength $segments] - 1}]
+}
+for {set cell 0} {$cell < 6} {incr cell} {
+    dict set places binary $cell [llength $segments]
+    lappend segments [dict replace $zero cycles $hold binary [expr {1 << $cell}]]
+}
+lappend segments [dict replace $zero cycles 12 ped 1]
+for {set cell 0} {$cell < 15} {incr cell} {
+    dict set places pedestal $cell [llength $segments]
+    lappend segments [dict replace $zero cycles $hold unary [expr {1 << $cell}] ped 1]
+}
+dict set places full [expr {$trimmed_first + $count - 1}]
+dict set places empty $trimmed_first
+
+set points [runs::levels calibration_points $segments 1]
 runs::seed_check $calibration $points
 
 set differences [lrange [runs::segment_levels $points vsense $segments 0] $sweep_first [expr {$sweep_first + 15}]]
 set levels [runs::segment_levels $points vdiff $segments 0]
-set count [llength $codes_dc]
-set trimmed_first [expr {$sweep_first + 17}]
-set untrimmed_first [expr {$trimmed_first + $count + 1}]
 set trimmed [dict create]
 set untrimmed [dict create]
 foreach code $codes_dc value [lrange $levels $trimmed_first [expr {$trimmed_first + $count - 1}]] {
@@ -126,4 +160,15 @@ puts "# trim codes [join $cell_codes { }]"
 set dnl [measure::dnl_msb $trimmed]
 puts "# dnl after trim [join [lmap value $dnl {format %.3f $value}] { }]"
 puts "dnl_msb_lsb = [format %.4f [expr {abs([measure::worst $dnl])}]]"
-puts "dnl_msb_untrimmed_lsb = [format %.4f [expr {abs([measure::worst [measure::dnl_msb $untrimmed]])}]]"
+set dnl_untrimmed [measure::dnl_msb $untrimmed]
+puts "# dnl untrimmed [join [lmap value $dnl_untrimmed {format %.3f $value}] { }]"
+puts "dnl_msb_untrimmed_lsb = [format %.4f [expr {abs([measure::worst $dnl_untrimmed])}]]"
+
+# The model with the searched trim codes and this deck's cell parameters,
+# against the same DC points
+set parameters [file join [runs::dir] cell_parameters.txt]
+cells::write_parameters $parameters $points $segments $places
+set model [cells::model_levels $parameters $trims $codes_dc]
+set dnl_model [measure::dnl_msb $model]
+puts "# dnl of the model [join [lmap value $dnl_model {format %.3f $value}] { }]"
+puts "model_agreement_lsb = [format %.4f [measure::largest_difference $dnl_model $dnl]]"

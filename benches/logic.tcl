@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Logic testbench in Icarus Verilog, run from the project root
+# Logic testbench around the model in Icarus Verilog, run from the project root
 
 set build [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/logic"}]
 set image $build/kadwell_logic_tb
@@ -12,13 +12,13 @@ proc stop {message} {
 }
 
 # Compile
-if {[catch {exec iverilog -g2012 -o $image rtl/kadwell_logic.sv tb/kadwell_logic_tb.sv 2>@1} output]} {
+if {[catch {exec iverilog -g2012 -o $image rtl/kadwell_logic.sv model/kadwell_model.sv tb/kadwell_logic_tb.sv 2>@1} output]} {
     puts stderr $output
     stop "compilation failed"
 }
 
 # Simulate
-if {[catch {exec vvp -n $image 2>@1} output]} {
+if {[catch {exec vvp -n $image +folder=$build 2>@1} output]} {
     puts stderr $output
     stop "simulation failed"
 }

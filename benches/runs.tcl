@@ -215,24 +215,44 @@ proc runs::calibration {name stop} {
     return [runs::ngspice $deck $name.txt]
 }
 
-# The analog core alone, driven through segments from cycle 0
-proc runs::levels {name segments} {
+# The analog core alone, driven through segments from cycle 0. With probes,
+# the node voltages and the currents of the two loads and the two sense
+# resistors are written too (the kit's poly resistor carries them in its
+# rbody element).
+proc runs::levels {name segments {probes 0}} {
     set stop [runs::segments_stop $segments 0]
+    set saves "v(outp) v(outn) v(xdut.cal_a) v(xdut.cal_b) i(vsupply)"
+    set columns "vdiff vsense vout_n isupply"
+    set lets {}
+    if {$probes} {
+        set resistors {
+            iload_p xload_p.xr1.x0.rbody iload_n xload_n.xr1.x0.rbody
+            isense_a xsense.xrsensea.rbody isense_b xsense.xrsenseb.rbody
+        }
+        foreach {column element} $resistors {
+            append saves " @r.xdut.$element\[i\]"
+            lappend lets "let $column = -@r.xdut.$element\[i\]"
+            append columns " $column"
+        }
+        lappend lets "let vout_p = v(outp)" "let vcal_a = v(xdut.cal_a)" "let vcal_b = v(xdut.cal_b)"
+        append columns " vout_p vcal_a vcal_b"
+    }
     set body [join [list \
         ".include [file join $runs::root benches pins.spice]" \
         [runs::segment_sources $segments 0] \
         ".include [file join $runs::root benches analog_dut.spice]" \
         ".control" \
         "set num_threads=1" \
-        "save v(outp) v(outn) v(xdut.cal_a) v(xdut.cal_b) i(vsupply)" \
+        "save $saves" \
         [runs::tran $stop] \
         "let vdiff = v(outp) - v(outn)" \
         "let vsense = v(xdut.cal_b) - v(xdut.cal_a)" \
         "let vout_n = v(outn)" \
         "let isupply = -i(vsupply)" \
+        {*}$lets \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata $name.txt vdiff vsense vout_n isupply" \
+        "wrdata $name.txt $columns" \
         ".endc"] "\n"]
     set deck [runs::write_deck $name "Kadwell analog core, static inputs in segments" {spice/kadwell_analog.spice} $body]
     return [runs::ngspice $deck $name.txt]

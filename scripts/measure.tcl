@@ -194,6 +194,21 @@ proc measure::worst {numbers} {
     return $worst
 }
 
+# Largest magnitude of the difference of two lists taken entry by entry
+proc measure::largest_difference {first second} {
+    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
+        error "measure: lists of [llength $first] and [llength $second] entries"
+    }
+    set largest 0.0
+    foreach a $first b $second {
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            error "measure: '$a' or '$b' is not a number"
+        }
+        set largest [expr {max($largest, abs($a - $b))}]
+    }
+    return $largest
+}
+
 proc measure::spread {numbers} {
     if {[llength $numbers] == 0} {
         error "measure: nothing to take a spread of"

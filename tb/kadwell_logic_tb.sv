@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench of kadwell_logic around a real-number model of the unary array
+// Self-checking testbench of kadwell_logic around the real-number model of the analog core
 module kadwell_logic_tb;
 
   localparam real PERIOD    = 10.0;
-  localparam real REFERENCE = 64.0;
+  localparam real LSB_AMPS  = 62.5e-6 / 64.0;
   localparam real UNTRIMMED = 60.25;
   localparam real TRIM_STEP = 0.5;
   localparam real PEDESTAL  = 0.25;
@@ -14,7 +14,7 @@ module kadwell_logic_tb;
   logic        en = 1'b0;
   logic        start = 1'b1;
   logic [9:0]  code = '0;
-  logic        comp_out = 1'b0;
+  logic        comp_out;
   logic [14:0] d_unary;
   logic [5:0]  d_bin;
   logic [14:0] cal_sel;
@@ -42,6 +42,20 @@ module kadwell_logic_tb;
       .comp_az  (comp_az),
       .comp_fire(comp_fire),
       .cal_done (cal_done)
+  );
+
+  kadwell_model model (
+      .clk      (clk),
+      .d_unary  (d_unary),
+      .d_bin    (d_bin),
+      .cal_sel  (cal_sel),
+      .cal_bin  (cal_bin),
+      .trim     (trim),
+      .ped_on   (ped_on),
+      .comp_en  (comp_en),
+      .comp_az  (comp_az),
+      .comp_fire(comp_fire),
+      .comp_out (comp_out)
   );
 
   int failures = 0;
@@ -76,8 +90,18 @@ module kadwell_logic_tb;
     return 15'((16'd1 << level) - 16'd1);
   endfunction
 
-  function automatic real cell_current(input int index, input logic [3:0] trim_code, input logic pedestal);
-    return UNTRIMMED - deficit[index] + TRIM_STEP * trim_code + (pedestal ? PEDESTAL : 0.0);
+  // Cell current as the comparator sees it, against the binary segment plus
+  // the reference LSB on the other side, in LSB
+  function automatic real cell_current(input int index, input logic [3:0] trim_code);
+    return model.unary_current(index, trim_code, 1'b0, 0.0) / LSB_AMPS;
+  endfunction
+
+  function automatic real reference_side();
+    real sum;
+    sum = model.reference_current;
+    for (int binary = 0; binary < 6; binary++)
+      sum += model.binary_current(binary, 0.0);
+    return sum / LSB_AMPS;
   endfunction
 
   function automatic logic [3:0] trim_of(input logic [59:0] trims, input int index);
@@ -91,49 +115,70 @@ module kadwell_logic_tb;
     return decided | (4'b1000 >> k);
   endfunction
 
+  // The model's cells for one deficit set: nominal binary cells and loads,
+  // flat currents, a comparator with no offset or noise
+  task automatic write_cells(input int set, input string path);
+    int handle;
+    handle = $fopen(path, "w");
+    if (handle == 0)
+      $fatal(1, "cannot write %s", path);
+    for (int index = 0; index < 15; index++) begin
+      $fdisplay(handle, "unary_iv %0d 0.0 %.9e", index, (UNTRIMMED - deficit_sets[set][index]) * LSB_AMPS);
+      for (int bit_index = 0; bit_index < 4; bit_index++)
+        $fdisplay(handle, "unary_step %0d %0d %.9e", index, bit_index, TRIM_STEP * (1 << bit_index) * LSB_AMPS);
+      $fdisplay(handle, "unary_pedestal %0d %.9e", index, PEDESTAL * LSB_AMPS);
+    end
+    for (int binary = 0; binary < 6; binary++)
+      $fdisplay(handle, "binary_iv %0d 0.0 %.9e", binary, (1 << binary) * LSB_AMPS);
+    $fdisplay(handle, "reference %.9e", LSB_AMPS);
+    $fdisplay(handle, "load_p 500\nload_n 500\ncap_p 1e-12\ncap_n 1e-12");
+    $fdisplay(handle, "sense_a 8000\nsense_b 8000\nsense_cap_a 0.35e-12\nsense_cap_b 0.35e-12");
+    $fdisplay(handle, "comp_offset 0\ncomp_noise 0");
+    $fclose(handle);
+  endtask
+
   // Largest code whose current stays below the reference
   task automatic load_deficits(input int set);
+    string folder;
+    string path;
+    if (!$value$plusargs("folder=%s", folder))
+      folder = ".";
+    path = $sformatf("%s/cells_%0d.txt", folder, set);
+    write_cells(set, path);
+    model.load(path);
     for (int index = 0; index < 15; index++) begin
-      deficit[index] = deficit_sets[set][index];
       ideal[index] = 4'd0;
       for (int trial = 0; trial < 16; trial++) begin
-        check(cell_current(index, 4'(trial), 1'b0) != REFERENCE, $sformatf("cell %0d deficit ties a trim step", index));
-        if (cell_current(index, 4'(trial), 1'b0) < REFERENCE)
+        check(cell_current(index, 4'(trial)) != reference_side(), $sformatf("cell %0d deficit ties a trim step", index));
+        if (cell_current(index, 4'(trial)) < reference_side())
           ideal[index] = 4'(trial);
       end
     end
     check(ideal[3] == 4'd15 && ideal[4] == 4'd0, "deficits miss an end of the trim range");
   endtask
 
-  // Comparator model
-  // The comparator decides on the array as it stood over the cycle before the
-  // fire edge, because the last fire edge already hands cell 14 back to outn.
+  // Array state at each comparison; the model's comparator decides on the
+  // array as it stood over the cycle before the fire edge, because the last
+  // fire edge already hands cell 14 back to outn.
   logic [14:0] settled_sel;
-  logic [59:0] settled_trim;
   logic        settled_ped;
   logic        settled_bin;
 
   always @(negedge clk) begin
-    settled_sel  = cal_sel;
-    settled_trim = trim;
-    settled_ped  = ped_on;
-    settled_bin  = cal_bin;
+    settled_sel = cal_sel;
+    settled_ped = ped_on;
+    settled_bin = cal_bin;
   end
 
   always @(posedge comp_fire) begin
-    int selected;
     int count;
-    selected = 0;
     count = 0;
     for (int index = 0; index < 15; index++)
-      if (settled_sel[index] === 1'b1) begin
-        selected = index;
+      if (settled_sel[index] === 1'b1)
         count++;
-      end
     check(count == 1, $sformatf("cal_sel %b not one-hot before comp_fire", settled_sel));
     check(settled_bin === 1'b1 && settled_ped === 1'b0, "cal_bin low or ped_on high before comp_fire");
     check(comp_en === 1'b1 && comp_az === 1'b0, "comparator not enabled or still zeroing at comp_fire");
-    comp_out <= #1 cell_current(selected, trim_of(settled_trim, selected), settled_ped) < REFERENCE;
   end
 
   // Code source
