@@ -9,9 +9,9 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic generated check-generated test signoff crossings dc-hold stopped-clock clean layout extract
+.PHONY: all netlists logic model generated check-generated test signoff crossings dc-hold stopped-clock clean layout extract
 
-all: netlists logic check-generated layout extract
+all: netlists logic model check-generated layout extract
 
 # Leaf netlists from the xschem sheets
 netlists: $(NETLISTS)
@@ -57,6 +57,13 @@ logic: build/logic/kadwell_cosim
 
 build/logic/kadwell_cosim: rtl/kadwell_cosim.sv rtl/kadwell_logic.sv
 	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+# The real-number model with the logic, as the model bench compiles it
+model: build/model/kadwell_model_tb
+
+build/model/kadwell_model_tb: rtl/kadwell_logic.sv model/kadwell_model.sv tb/kadwell_model_tb.sv
+	@mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
 # Generated netlist and stimuli, committed beside their generators

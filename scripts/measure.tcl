@@ -308,4 +308,102 @@ proc measure::peak_deviation {times values t0 t1 final} {
     return [expr {max($peak, abs([measure::sample $times $values $t1] - $final))}]
 }
 
+# Spectrum
+
+# Single-sided amplitude of bins 0 to N/2 of a record of N samples, N a power
+# of two, by an in-place radix-2 FFT with no window
+proc measure::amplitudes {samples} {
+    set count [llength $samples]
+    if {$count < 8 || ($count & ($count - 1)) != 0} {
+        error "measure: a record of $count samples is not a power of two of 8 or more"
+    }
+    foreach value $samples {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "measure: record sample '$value' is not a number"
+        }
+    }
+
+    # Bit-reversed order
+    set bits 0
+    while {(1 << $bits) < $count} {
+        incr bits
+    }
+    set real [lrepeat $count 0.0]
+    set imaginary [lrepeat $count 0.0]
+    for {set n 0} {$n < $count} {incr n} {
+        set reversed 0
+        for {set b 0} {$b < $bits} {incr b} {
+            set reversed [expr {($reversed << 1) | (($n >> $b) & 1)}]
+        }
+        lset real $reversed [expr {double([lindex $samples $n])}]
+    }
+
+    # Butterflies
+    set pi [expr {acos(-1)}]
+    for {set size 2} {$size <= $count} {incr size $size} {
+        set half [expr {$size / 2}]
+        set angle [expr {-2.0 * $pi / $size}]
+        for {set k 0} {$k < $half} {incr k} {
+            set wr [expr {cos($angle * $k)}]
+            set wi [expr {sin($angle * $k)}]
+            for {set top $k} {$top < $count} {incr top $size} {
+                set bottom [expr {$top + $half}]
+                set br [lindex $real $bottom]
+                set bi [lindex $imaginary $bottom]
+                set tr [expr {$wr * $br - $wi * $bi}]
+                set ti [expr {$wr * $bi + $wi * $br}]
+                set ar [lindex $real $top]
+                set ai [lindex $imaginary $top]
+                lset real $top [expr {$ar + $tr}]
+                lset imaginary $top [expr {$ai + $ti}]
+                lset real $bottom [expr {$ar - $tr}]
+                lset imaginary $bottom [expr {$ai - $ti}]
+            }
+        }
+    }
+
+    # DC and Nyquist appear once in the full spectrum, every other bin twice
+    set half [expr {$count / 2}]
+    set result {}
+    for {set k 0} {$k <= $half} {incr k} {
+        set magnitude [expr {hypot([lindex $real $k], [lindex $imaginary $k]) / $count}]
+        if {$k != 0 && $k != $half} {
+            set magnitude [expr {2.0 * $magnitude}]
+        }
+        lappend result $magnitude
+    }
+    return $result
+}
+
+# SFDR in dB of a coherent record: the fundamental is the given bin, or the
+# largest one above DC, and the spur the largest other bin up to Nyquist
+proc measure::sfdr {samples {fundamental ""}} {
+    set amplitudes [measure::amplitudes $samples]
+    set last [expr {[llength $amplitudes] - 1}]
+    if {$fundamental eq ""} {
+        set fundamental 1
+        for {set k 2} {$k <= $last} {incr k} {
+            if {[lindex $amplitudes $k] > [lindex $amplitudes $fundamental]} {
+                set fundamental $k
+            }
+        }
+    } elseif {![string is integer -strict $fundamental] || $fundamental < 1 || $fundamental > $last} {
+        error "measure: fundamental bin '$fundamental' is not between 1 and $last"
+    }
+    set spur 0.0
+    for {set k 1} {$k <= $last} {incr k} {
+        if {$k != $fundamental && [lindex $amplitudes $k] > $spur} {
+            set spur [lindex $amplitudes $k]
+        }
+    }
+    set carrier [lindex $amplitudes $fundamental]
+    if {$carrier <= 0.0} {
+        error "measure: the record has no fundamental"
+    }
+    if {$spur <= 0.0} {
+        error "measure: the record has no spur to compare, which no real record lacks"
+    }
+    return [expr {20.0 * log10($carrier / $spur)}]
+}
+
 package provide measure 1.0

@@ -295,4 +295,73 @@ test trim-steps-lsb "a zero LSB is refused" -body {
     measure::trim_steps [lrepeat 16 1.0] 0
 } -returnCodes error -result "measure: LSB must be positive"
 
+# SFDR
+
+# A coherent 8192-point record: tones as {bin amplitude phase}, plus an offset
+proc tones {list {offset 0.0}} {
+    set pi [expr {acos(-1)}]
+    set record {}
+    for {set n 0} {$n < 8192} {incr n} {
+        set value $offset
+        foreach tone $list {
+            lassign $tone bin amplitude phase
+            set value [expr {$value + $amplitude * sin(2 * $pi * $bin * $n / 8192.0 + $phase)}]
+        }
+        lappend record $value
+    }
+    return $record
+}
+
+test sfdr-third "a third harmonic at -60 dBc gives 60 dB" -body {
+    near [measure::sfdr [tones {{173 0.5 0} {519 0.5e-3 0.7}}]] 60.0 0.1
+} -result 1
+
+test sfdr-below "a spur below the fundamental is found" -body {
+    near [measure::sfdr [tones {{173 1.0 0} {41 0.01 1.1}}]] 40.0 0.1
+} -result 1
+
+test sfdr-worst-either-side "the larger of two spurs sets it, in both orders" -body {
+    list [near [measure::sfdr [tones {{173 1.0 0} {50 3e-4 0} {3000 1e-3 0}}]] 60.0 0.1] \
+        [near [measure::sfdr [tones {{173 1.0 0} {50 1e-3 0} {3000 3e-4 0}}]] 60.0 0.1]
+} -result {1 1}
+
+test sfdr-nyquist "a spur at Nyquist counts with its full amplitude" -body {
+    set record {}
+    set sign 1e-3
+    foreach value [tones {{173 1.0 0.2}}] {
+        lappend record [expr {$value + $sign}]
+        set sign [expr {-$sign}]
+    }
+    near [measure::sfdr $record] 60.0 0.1
+} -result 1
+
+test sfdr-dc "an offset is not a spur" -body {
+    near [measure::sfdr [tones {{173 0.25 0} {519 2.5e-4 0}} 0.6]] 60.0 0.1
+} -result 1
+
+test sfdr-given "a given fundamental is kept even when another bin is larger" -body {
+    near [measure::sfdr [tones {{173 1.0 0} {400 2.0 0}}] 173] -6.02 0.01
+} -result 1
+
+test sfdr-bin-range "a fundamental bin outside 1 to Nyquist is refused" -body {
+    measure::sfdr [tones {{173 1.0 0}}] 4097
+} -returnCodes error -match glob -result "measure: fundamental bin*"
+
+test sfdr-length "a record that is not a power of two is refused" -body {
+    measure::sfdr [lrange [tones {{173 1.0 0}}] 1 end]
+} -returnCodes error -match glob -result "measure: a record of 8191 samples*"
+
+test sfdr-empty "an empty record is refused" -body {
+    measure::sfdr {}
+} -returnCodes error -match glob -result "measure: a record of 0 samples*"
+
+test sfdr-garbled "a record with a word in it is refused" -body {
+    measure::sfdr [lreplace [tones {{173 1.0 0}}] 17 17 0.3V]
+} -returnCodes error -result "measure: record sample '0.3V' is not a number"
+
+test sfdr-nan "a record with a NaN or an infinity in it is refused" -body {
+    list [catch {measure::sfdr [lreplace [tones {{173 1.0 0}}] 5 5 nan]}] \
+        [catch {measure::sfdr [lreplace [tones {{173 1.0 0}}] 5 5 -Inf]}]
+} -result {1 1}
+
 cleanupTests
