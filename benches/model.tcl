@@ -18,7 +18,7 @@ proc microamps {amps} {
 }
 
 # Supply, iref and a clock that runs only in bursts. en is high from the
-# operating point on, so the runs start with the bias settled and need no
+# operating point on, so the runs start near the settled bias and skip the
 # start-up. Between bursts the drivers hold their switches statically, so the
 # currents read there are DC values free of clock feedthrough.
 proc pins {bursts} {
@@ -66,7 +66,7 @@ proc level_source {name node events} {
 # calibration node voltage (each bit alone in every cell, then the pedestal).
 # Each point is read as the mean over its last 10 ns.
 #
-# The bias still creeps by about 0.1% over the run after the first clock
+# The bias still creeps by up to 0.3% over the run after the first clock
 # burst has set every switch, and switching all 15 trim DACs at once kicks
 # vbp, which relaxes over tens of nanoseconds. Both move every source alike,
 # so each reading is scaled by the reference cell, whose drain stays at the
