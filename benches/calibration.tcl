@@ -100,11 +100,13 @@ foreach word [list $trims $mid] {
 # alone on outp at trim 0 and then with each trim bit alone, while another
 # cell sits alone on cal_a at trim 0 (the current near the calibration node
 # voltage, read at the end of the turn); then each binary cell alone on outp,
-# and each unary cell again with the pedestals on. A trim bit acts at once and
-# moves outp by a few LSB, so its point holds one cycle; a point that moves a
-# switch holds two, because the drivers act half a cycle in.
+# and each unary cell again with the pedestals on. Here the clock runs only
+# for the one cycle that moves the switches, which keeps the run short and
+# the readings free of clock feedthrough. A trim bit needs no clock, and its
+# point holds 5 cycles because the small trim sources take tens of
+# nanoseconds to settle.
 set places [dict create]
-set zero [dict create unary 0 binary 0 cal_sel 0 cal_bin 0 trims 0 ped 0]
+set zero [dict create unary 0 binary 0 cal_sel 0 cal_bin 0 trims 0 ped 0 clock 1]
 lappend segments [dict replace $zero cycles 12]
 for {set cell 0} {$cell < 15} {incr cell} {
     set turn [dict replace $zero unary [expr {1 << $cell}] cal_sel [expr {1 << (($cell + 7) % 15)}]]
@@ -112,7 +114,7 @@ for {set cell 0} {$cell < 15} {incr cell} {
     lappend segments [dict replace $turn cycles $hold]
     for {set bit 0} {$bit < 4} {incr bit} {
         dict set places step $cell $bit [llength $segments]
-        lappend segments [dict replace $turn cycles 1 trims [expr {1 << (4 * $cell + $bit)}]]
+        lappend segments [dict replace $turn cycles 5 clock 0 trims [expr {1 << (4 * $cell + $bit)}]]
     }
     dict set places cal [expr {($cell + 7) % 15}] [expr {[llength $segments] - 1}]
 }

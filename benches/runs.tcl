@@ -112,6 +112,39 @@ proc runs::segment_sources {segments first} {
     return [join $lines "\n"]
 }
 
+# The clock of a segmented run. A segment with a clock key gets only that
+# many cycles of clock at its start and none after, so the drivers hold their
+# switches statically and the simulator takes long steps through the rest;
+# the others get a clock in every cycle, as pins.spice gives it.
+proc runs::segment_clock {segments first} {
+    variable root
+    set points {"0 0"}
+    set n $first
+    foreach segment $segments {
+        set cycles [dict get $segment cycles]
+        set clocked [expr {[dict exists $segment clock] ? [dict get $segment clock] : $cycles}]
+        for {set k $n} {$k < $n + $clocked} {incr k} {
+            set begin [expr {[schedule::rise $k] - $schedule::edge / 2}]
+            set end [expr {$begin + $schedule::period / 2}]
+            foreach {t level} [list $begin 0 [expr {$begin + $schedule::edge}] {{vdd}} \
+                    $end {{vdd}} [expr {$end + $schedule::edge}] 0] {
+                lappend points [format "%.6gn %s" [expr {$t * 1e9}] $level]
+            }
+        }
+        incr n $cycles
+    }
+
+    # The bench pins, their clock source replaced
+    set handle [open [file join $root benches pins.spice] r]
+    set pins [read $handle]
+    close $handle
+    set clock "vclk clk_source 0 pwl(\n+ [join $points "\n+ "]\n+ )"
+    if {![regsub -line {^vclk clk_source 0 pulse\(.*\)$} $pins $clock pins]} {
+        error "runs: no clock source in pins.spice"
+    }
+    return $pins
+}
+
 # Settled value of a column at the end of every segment: the mean over the
 # 4 ns before the rising edge that moves the next one
 proc runs::segment_levels {table column segments first} {
@@ -237,8 +270,15 @@ proc runs::levels {name segments {probes 0}} {
         lappend lets "let vout_p = v(outp)" "let vcal_a = v(xdut.cal_a)" "let vcal_b = v(xdut.cal_b)"
         append columns " vout_p vcal_a vcal_b"
     }
+    set pins ".include [file join $runs::root benches pins.spice]"
+    foreach segment $segments {
+        if {[dict exists $segment clock]} {
+            set pins [runs::segment_clock $segments 0]
+            break
+        }
+    }
     set body [join [list \
-        ".include [file join $runs::root benches pins.spice]" \
+        $pins \
         [runs::segment_sources $segments 0] \
         ".include [file join $runs::root benches analog_dut.spice]" \
         ".control" \
