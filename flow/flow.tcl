@@ -1,0 +1,50 @@
+#!/usr/bin/env tclsh
+# Stock ORFS flow of kadwell_logic on sky130hd into OUTDIR, one thread
+
+proc stop {message} {
+    puts stderr "flow: $message"
+    exit 1
+}
+
+if {[llength $argv] != 1} {
+    stop "usage: tclsh flow/flow.tcl OUTDIR"
+}
+set outdir [file normalize [lindex $argv 0]]
+set here [file dirname [file normalize [info script]]]
+foreach name {FLOW_HOME PDK_ROOT} {
+    if {![info exists env($name)] || ![file isdirectory $env($name)]} {
+        stop "$name does not name a folder"
+    }
+}
+foreach tool {make yosys openroad klayout} {
+    if {[auto_execok $tool] eq ""} {
+        stop "no $tool on the path"
+    }
+}
+
+# Start from an empty work folder, so nothing of an earlier run is reused
+file delete -force $outdir
+file mkdir $outdir
+set log $outdir/flow.log
+
+# Yosys's abc stalls when TMPDIR is a long path.
+set env(TMPDIR) /tmp
+set begin [clock seconds]
+set failed [catch {
+    exec make -C $env(FLOW_HOME) DESIGN_CONFIG=$here/config.mk WORK_HOME=$outdir \
+        NUM_CORES=1 finish >& $log
+}]
+set seconds [expr {[clock seconds] - $begin}]
+if {$failed} {
+    stop "the flow failed after $seconds s, see $log"
+}
+
+set results $outdir/results/sky130hd/kadwell_logic/base
+set reports $outdir/reports/sky130hd/kadwell_logic/base
+foreach file [list $results/6_final.v $results/6_final.spef $results/6_final.odb \
+        $reports/5_route_drc.rpt $reports/drt_antennas.log] {
+    if {![file exists $file]} {
+        stop "the flow wrote no [file tail $file]"
+    }
+}
+puts "flow took $seconds s, results in $results"

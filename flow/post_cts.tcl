@@ -1,0 +1,5 @@
+# Timing repair against port budgets taken from the built tree
+set ::clock_tree_built 1
+source $::env(KADWELL_SDC)
+repair_timing_helper
+detailed_placement
