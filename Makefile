@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic generated check-generated test signoff crossings dc-hold stopped-clock clean layout extract
+.PHONY: all netlists logic flow generated check-generated test signoff crossings dc-hold stopped-clock clean layout extract
 
 all: netlists logic check-generated layout extract
 
@@ -58,6 +58,12 @@ logic: build/logic/kadwell_cosim
 build/logic/kadwell_cosim: rtl/kadwell_cosim.sv rtl/kadwell_logic.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $^
+
+# OpenROAD flow of the logic into build/flow, as the flow bench runs it; about
+# 5 minutes on one thread
+FLOW_HOME ?= /opt/orfs/flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) tclsh flow/flow.tcl build/flow
 
 # Generated netlist and stimuli, committed beside their generators
 generated:

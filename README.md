@@ -122,12 +122,14 @@ met yet with its best value and each part not built yet.
 
 The other tools are ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, xschem
 with the SKY130 PDK under $PDK_ROOT, Magic and Netgen, KLayout (for the layout
-picture), Yosys and OpenSTA, Tcl 8.6 and GNU make.
+picture), Yosys, OpenROAD and OpenSTA with the OpenROAD flow scripts under
+$FLOW_HOME, Tcl 8.6 and GNU make.
 
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the netlists and the logic image from source, then runs `signoff run` on every configuration in signoff/ |
 | `make test` | runs the tests of the measurement code, ending with "N passed, N failed" |
+| `make flow` | takes the logic through the OpenROAD flow into build/flow, as the flow bench does (about 5 minutes on one thread) |
 | `make layout`, `make extract` | draw the unit array in Magic into build/layout and merge its extracted devices |
 | `make crossings`, `make stopped-clock`, `make dc-hold` | runs outside CI: the crossings, the outputs with the clock stopped, the DC points held twice as long |
 
@@ -146,7 +148,8 @@ checks that the committed copies are current.
 | rtl/ | the logic and its d_cosim wrapper |
 | tb/ | the logic testbench with a real-number model of the array |
 | benches/ | ngspice decks and the Tcl command benches |
-| scripts/ | measurement code (DNL, conversion error, settling, glitch area, spread) |
+| flow/ | the logic's OpenROAD flow: its script, ORFS configuration, SDC and hooks |
+| scripts/ | measurement code (DNL, conversion error, settling, glitch area, spread) and the reading of the flow's reports |
 | tests/ | tests of the measurement code, own test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, failure notes, crossing runs, the unit array picture |
