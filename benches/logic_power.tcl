@@ -15,33 +15,18 @@ file mkdir $outdir
 if {![info exists env(PDK_ROOT)]} {
     stop "PDK_ROOT is not set"
 }
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
 set liberty $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set source [file normalize rtl/kadwell_logic.sv]
-set netlist $outdir/kadwell_logic_netlist.v
-set period 10.0
+set sdc [file join $root flow kadwell_logic.sdc]
 
-# Synthesis
-set script $outdir/logic_power_synth.ys
-set handle [open $script w]
-puts $handle "read_slang $source --top kadwell_logic
-synth -flatten -top kadwell_logic
-dfflibmap -liberty $liberty
-abc -liberty $liberty
-opt_clean
-stat -liberty $liberty
-write_verilog -noattr $netlist"
-close $handle
-
-# Yosys's abc stalls when TMPDIR is a long path.
-set env(TMPDIR) /tmp
-if {[catch {exec yosys -q -l $outdir/logic_power_yosys.log -s $script >@ stderr 2>@ stderr}]} {
-    stop "yosys failed, see $outdir/logic_power_yosys.log"
+# Routed netlist and its parasitics from the flow, run here for this bench alone
+if {[catch {exec tclsh [file join $root flow flow.tcl] $outdir/flow >@ stderr 2>@ stderr}]} {
+    stop "the flow failed"
 }
-if {![file exists $netlist]} {
-    stop "yosys wrote no netlist"
-}
+set results $outdir/flow/results/sky130hd/kadwell_logic/base
 
-source [file join [file dirname [file normalize [info script]]] schedule.tcl]
+source [file join $here schedule.tcl]
 
 # Sine codes and bit toggle rates
 # The record is coherent, so the step from the last sample back to the first
@@ -60,14 +45,15 @@ foreach code $codes {
     set previous $code
 }
 
-# Power analysis
+# Power analysis on the routed netlist, its clock tree propagated
 set sta_script $outdir/logic_power.sta
 set handle [open $sta_script w]
 puts $handle "read_liberty $liberty
-read_verilog $netlist
+read_verilog $results/6_final.v
 link_design kadwell_logic
-create_clock -name clk -period $period \[get_ports clk\]
-set_load 0.005 \[all_outputs\]
+set ::clock_tree_built 1
+source $sdc
+read_spef $results/6_final.spef
 
 set_power_activity -input_ports en -activity 0 -duty 1
 set_power_activity -input_ports {start comp_out} -activity 0 -duty 0"
@@ -75,25 +61,32 @@ for {set b 0} {$b < 10} {incr b} {
     set rate [expr {double([lindex $toggles $b]) / $samples}]
     puts $handle "set_power_activity -input_ports {code\[$b\]} -activity $rate -duty 0.5"
 }
-# Hold the sequencer registers at their state after calibration. Propagation
-# alone leaves cal_done low, which closes the code gate and drops the
-# d_unary and d_bin switching.
-puts $handle "
-proc driver {net} {
-    set pins \[get_pins -of_objects \[get_nets \$net\] -filter {direction == output}\]
-    if {\[llength \$pins\] != 1} {
-        error \"no single driver on \$net\"
-    }
-    return \$pins
+# Hold the sequencer registers at their state after calibration (busy and
+# start_prev low, cal_done high, step at 240). Propagation alone leaves
+# cal_done low, which closes the code gate and drops the d_unary and d_bin
+# switching. Synthesis names each register after its signal (step[4]$_DFFE_PN0P_).
+puts $handle {
+set held {busy 0 start_prev 0 cal_done 1}
+for {set b 0} {$b < 8} {incr b} {
+    dict set held "step\[$b\]" [expr {(240 >> $b) & 1}]
 }
-set_power_activity -pins \[driver busy\] -activity 0 -duty 0
-set_power_activity -pins \[driver start_prev\] -activity 0 -duty 0
-set_power_activity -pins \[driver cal_done\] -activity 0 -duty 1
-foreach net \[get_nets {step\[*\]}\] {
-    set_power_activity -pins \[driver \[get_full_name \$net\]\] -activity 0 -duty 0
+set found {}
+foreach cell [all_registers -cells] {
+    if {![regexp {^(.*)\$_} [get_full_name $cell] -> signal] || ![dict exists $held $signal]} {
+        continue
+    }
+    set pins [get_pins -of_objects $cell -filter {direction == output}]
+    set_power_activity -pins $pins -activity 0 -duty [dict get $held $signal]
+    lappend found $signal
+}
+foreach signal [dict keys $held] {
+    if {$signal ni $found} {
+        error "no register for $signal"
+    }
 }
 
-report_power -digits 6"
+report_power -digits 6
+}
 close $handle
 
 set failed [catch {exec sta -no_init -no_splash -exit $sta_script 2>@1} report]
