@@ -22,17 +22,22 @@ foreach tool {make yosys openroad klayout} {
     }
 }
 
-# Start from an empty work folder, so nothing of an earlier run is reused
-file delete -force $outdir
+# Clear an earlier run's stages, so that make reuses none of them
 file mkdir $outdir
+foreach folder {objects logs reports results} {
+    file delete -force $outdir/$folder
+}
 set log $outdir/flow.log
 
-# Yosys's abc stalls when TMPDIR is a long path.
+# The flow's last step writes a scratch file into its working folder, so make
+# runs here rather than in FLOW_HOME. Yosys's abc stalls when TMPDIR is a long
+# path.
 set env(TMPDIR) /tmp
+cd $outdir
 set begin [clock seconds]
 set failed [catch {
-    exec make -C $env(FLOW_HOME) DESIGN_CONFIG=$here/config.mk WORK_HOME=$outdir \
-        NUM_CORES=1 finish >& $log
+    exec make -f $env(FLOW_HOME)/Makefile FLOW_HOME=$env(FLOW_HOME) \
+        DESIGN_CONFIG=$here/config.mk WORK_HOME=$outdir NUM_CORES=1 finish >& $log
 }]
 set seconds [expr {[clock seconds] - $begin}]
 if {$failed} {
