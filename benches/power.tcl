@@ -28,7 +28,7 @@ set end [schedule::rise [expr {$first + $samples}]]
 set current [measure::window_mean [measure::column $run time] [measure::column $run isupply] $begin $end]
 set analog [expr {$current * $vdd * 1e3}]
 
-# Logic netlist power at the typical Liberty corner
+# Routed logic power at the typical Liberty corner, from its own flow run
 if {[catch {exec tclsh [file join $runs::root benches logic_power.tcl] [file join [runs::dir] logic_power] 2>@1} output]} {
     puts stderr $output
     exit 1
