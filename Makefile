@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic model generated check-generated test signoff crossings dc-hold stopped-clock clean layout extract
+.PHONY: all netlists logic model flow generated check-generated test signoff crossings dc-hold stopped-clock clean layout extract
 
 all: netlists logic model check-generated layout extract
 
@@ -65,6 +65,12 @@ model: build/model/kadwell_model_tb
 build/model/kadwell_model_tb: rtl/kadwell_logic.sv model/kadwell_model.sv tb/kadwell_model_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ $^
+
+# OpenROAD flow of the logic into build/flow, as the flow bench runs it; about
+# 5 minutes on one thread
+FLOW_HOME ?= /opt/orfs/flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) tclsh flow/flow.tcl build/flow
 
 # Generated netlist and stimuli, committed beside their generators
 generated:
