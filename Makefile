@@ -68,6 +68,7 @@ generated:
 	cd tests/cases && tclsh make_cases.tcl
 
 check-generated:
+	@rm -rf build/generated/xschem
 	@mkdir -p build/generated/xschem
 	cp xschem/make_cells.tcl build/generated/xschem/
 	cd build/generated/xschem && tclsh make_cells.tcl

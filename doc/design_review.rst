@@ -184,10 +184,9 @@ last column come from the runs named in the README's results table.
    * - R18
      - The leaf sheets were typed out as grids with a label on every pin.
      - medium
-     - trim_dac, steer, latch_driver, bias_gen, comp_preamp and comp_latch
-       are drawn sheets with wires in signal-flow order. The generator keeps
-       the regular arrays and the three small sheets (clk_buf, sense_pair,
-       out_load) still to be drawn.
+     - Every leaf sheet except the two regular source arrays is drawn with
+       wires in signal-flow order. The generator types out only unit_array
+       and binary_array.
      - reading each sheet as rendered by xschem
    * - R19
      - The bias generator drew about 400 uA, used res_xhigh_po, and had no
