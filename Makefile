@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic generated check-generated test signoff crossings dc-hold stopped-clock clean layout extract
+.PHONY: all netlists logic generated check-generated test signoff crossings dc-hold stopped-clock noise plots clean layout extract
 
 all: netlists logic check-generated layout extract
 
@@ -94,6 +94,11 @@ stopped-clock: netlists
 	cp benches/stopped_clock.sp build/stopped_clock/
 	cd build/stopped_clock && ngspice -b stopped_clock.sp > run.log 2>&1
 	SIGNOFF_DIR=build/stopped_clock tclsh benches/stopped_clock_post.tcl
+
+# Noise estimate of the sense nodes and the comparator preamplifier at tt,
+# 1.8 V, 125 C from .noise, for the datasheet; about 15 s, outside CI
+noise: netlists $(UNIT_MERGED)
+	PDK_ROOT=$(PDK_ROOT) tclsh benches/noise.tcl
 
 # Every sign-off configuration, whole, with its run time
 signoff: all
