@@ -100,6 +100,21 @@ stopped-clock: netlists
 noise: netlists $(UNIT_MERGED)
 	PDK_ROOT=$(PDK_ROOT) tclsh benches/noise.tcl
 
+# Datasheet plots into doc/ from the folders of signoff runs (a whole run by
+# default, or the --out folders of signoff sim), and the model's sine spectrum
+# when SPECTRUM names a file of bin and dBFS
+PLOT_RUN ?= build/signoff/kadwell
+CALIBRATION_RUN ?= $(PLOT_RUN)
+SETTLE_RUN ?= $(PLOT_RUN)
+SPECTRUM ?=
+SPECTRUM_LABEL ?= worst corner
+plots:
+	tclsh scripts/plots.tcl dnl doc/dnl_msb.png $(CALIBRATION_RUN)
+	tclsh scripts/plots.tcl settle doc/settle_fullscale.png $(SETTLE_RUN)
+	@if [ -n "$(SPECTRUM)" ]; then \
+		tclsh scripts/plots.tcl spectrum doc/sine_spectrum.png $(SPECTRUM) "$(SPECTRUM_LABEL)"; \
+	else echo "no SPECTRUM file given, so doc/sine_spectrum.png was not made"; fi
+
 # Every sign-off configuration, whole, with its run time
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -41,3 +41,39 @@ for {set i 0} {$i <= 400} {incr i} {
     lappend glitch [list [format %.6e $t] [format %.9e $v]]
 }
 write_table glitch.txt "time vdiff" $glitch
+
+# Settle bench table: each code of the settle sequence from its latching clock
+# edge on, an exponential of tau 1 ns from the previous level to 0.2 V + code mV
+source [file join .. .. benches schedule.tcl]
+set settle {}
+for {set i 0} {$i <= 980} {incr i} {
+    set t [expr {450e-9 + $i * 0.5e-9}]
+    set level 0.2
+    set v $level
+    foreach event [schedule::settle_events] {
+        lassign $event n code
+        set begin [schedule::fall $n]
+        if {$t >= $begin} {
+            set target [expr {0.2 + $code * 1e-3}]
+            set v [expr {$target + ($level - $target) * exp(-($t - $begin) / 1e-9)}]
+            set level $target
+        }
+    }
+    lappend settle [list [format %.6e $t] [format %.9e $v]]
+}
+file mkdir settle_run/spec/settle/ss_temp_125.0
+write_table settle_run/spec/settle/ss_temp_125.0/settle.txt "time vdiff" $settle
+
+# Spectrum of a sine in bin 173 at -0.5 dBFS with its 2nd harmonic at -72 dBFS
+# on a -110 dBFS floor, 512 bins
+set spectrum {}
+for {set bin 1} {$bin <= 512} {incr bin} {
+    set level -110.0
+    if {$bin == 173} {
+        set level -0.5
+    } elseif {$bin == 346} {
+        set level -72.0
+    }
+    lappend spectrum [list $bin [format %.2f $level]]
+}
+write_table spectrum.txt "# bin dBFS" $spectrum
