@@ -63,9 +63,10 @@ proc cells {} {
 # low nothing holds it there at DC: about 45 pA of leakage pulls it to
 # 0.13 V, which turns stage 2 off. A noiseless 100 Mohm across each reset
 # switch holds the node within a few mV of vref and passes nothing above
-# about 20 kHz.
+# about 15 kHz.
 proc hold_stored_nodes {instance ports} {
-    global root
+    global root held
+    set held {}
     set text [string map [list "\n+" " "] [read_file [file join $root build spice comp_preamp.spice]]]
     set lines {}
     foreach line [split $text "\n"] {
@@ -86,8 +87,42 @@ proc hold_stored_nodes {instance ports} {
             lappend nodes [expr {$index >= 0 ? [lindex $ports $index] : "$instance.$node"}]
         }
         lappend lines "rhold_[string tolower $switch] [join $nodes { }] 100meg noisy=0"
+        lappend held $nodes
     }
     return [join $lines "\n"]
+}
+
+# Each held node against vref at the operating point, within 20 mV
+proc stored_lets {} {
+    global held
+    set lines {}
+    set i 0
+    foreach pair $held {
+        lappend lines "let stored$i = v([lindex $pair 0]) - v([lindex $pair 1])"
+        incr i
+    }
+    return $lines
+}
+
+proc stored_names {} {
+    global held
+    set names {}
+    for {set i 0} {$i < [llength $held]} {incr i} {
+        lappend names stored$i
+    }
+    return [join $names { }]
+}
+
+proc check_stored {operating} {
+    global held
+    set i 0
+    foreach pair $held {
+        set offset [noise::value $operating stored$i]
+        if {abs($offset) > 0.02} {
+            fail "[lindex $pair 0] sits [format %.3f $offset] V from vref at the operating point"
+        }
+        incr i
+    }
 }
 
 proc supplies {} {
@@ -225,8 +260,8 @@ foreach r {a b} {
 }
 lassign [run sense "Kadwell noise estimate: calibration sense nodes" [sense_body] [list \
     "op" \
-    "let stored = v(xpreamp.vref) - v(latch_p)" \
-    "print v(cal_a) v(cal_b) stored > sense_op.txt" \
+    {*}[stored_lets] \
+    "print v(cal_a) v(cal_b) [stored_names] > sense_op.txt" \
     "ac $sweep" \
     "let z = mag(v(cal_b) - v(cal_a))" \
     "wrdata sense_ac.txt z" \
@@ -238,15 +273,12 @@ set operating [noise::read_values [file join $folder sense_op.txt]]
 
 set cal_a [noise::value $operating v(cal_a)]
 set cal_b [noise::value $operating v(cal_b)]
-set stored [noise::value $operating stored]
 foreach {name value} [list cal_a $cal_a cal_b $cal_b] {
     if {$value < 0.3 || $value > 0.8} {
         fail "$name sits at $value V, not near the 0.5 V of 64 LSB in 8 kohm"
     }
 }
-if {abs($stored) > 0.02} {
-    fail "the preamplifier's output sits [format %.3f $stored] V from vref"
-}
+check_stored $operating
 
 set frequencies [measure::column $response frequency]
 set impedance [measure::column $response z]
@@ -284,8 +316,8 @@ set other_rms [expr {sqrt(max(0.0, $sense_rms * $sense_rms - $resistor_power))}]
 set common [expr {($cal_a + $cal_b) / 2}]
 lassign [run preamp "Kadwell noise estimate: comparator preamplifier" [preamp_body $common] [list \
     "op" \
-    "let stored = v(xpreamp.vref) - v(latch_p)" \
-    "print stored > preamp_op.txt" \
+    {*}[stored_lets] \
+    "print [stored_names] > preamp_op.txt" \
     "ac $sweep" \
     "let gain = mag(v(latch_p) - v(latch_n))" \
     "wrdata preamp_ac.txt gain" \
@@ -295,10 +327,7 @@ lassign [run preamp "Kadwell noise estimate: comparator preamplifier" [preamp_bo
     {preamp_ac.txt preamp_noise.txt}] response spectrum
 set operating [noise::read_values [file join $folder preamp_op.txt]]
 
-set stored [noise::value $operating stored]
-if {abs($stored) > 0.02} {
-    fail "the preamplifier's output sits [format %.3f $stored] V from vref"
-}
+check_stored $operating
 set frequencies [measure::column $response frequency]
 set gains [measure::column $response gain]
 set gain [noise::peak $gains]
