@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic model flow generated check-generated test signoff crossings dc-hold stopped-clock clean layout extract
+.PHONY: all netlists logic model flow generated check-generated test signoff crossings dc-hold stopped-clock noise plots clean layout extract
 
 all: netlists logic model check-generated layout extract
 
@@ -81,6 +81,7 @@ generated:
 	cd tests/cases && tclsh make_cases.tcl
 
 check-generated:
+	@rm -rf build/generated/xschem
 	@mkdir -p build/generated/xschem
 	cp xschem/make_cells.tcl build/generated/xschem/
 	cd build/generated/xschem && tclsh make_cells.tcl
@@ -106,6 +107,26 @@ stopped-clock: netlists
 	cp benches/stopped_clock.sp build/stopped_clock/
 	cd build/stopped_clock && ngspice -b stopped_clock.sp > run.log 2>&1
 	SIGNOFF_DIR=build/stopped_clock tclsh benches/stopped_clock_post.tcl
+
+# Noise estimate of the sense nodes and the comparator preamplifier at tt,
+# 1.8 V, 125 C from .noise, for the datasheet; about 15 s, outside CI
+noise: netlists $(UNIT_MERGED)
+	PDK_ROOT=$(PDK_ROOT) tclsh benches/noise.tcl
+
+# Datasheet plots into doc/ from the folders of signoff runs (a whole run by
+# default, or the --out folders of signoff sim), and the model's sine spectrum
+# when SPECTRUM names a file of bin and dBFS
+PLOT_RUN ?= build/signoff/kadwell
+CALIBRATION_RUN ?= $(PLOT_RUN)
+SETTLE_RUN ?= $(PLOT_RUN)
+SPECTRUM ?=
+SPECTRUM_LABEL ?= worst corner
+plots:
+	tclsh scripts/plots.tcl dnl doc/dnl_msb.png $(CALIBRATION_RUN)
+	tclsh scripts/plots.tcl settle doc/settle_fullscale.png $(SETTLE_RUN)
+	@if [ -n "$(SPECTRUM)" ]; then \
+		tclsh scripts/plots.tcl spectrum doc/sine_spectrum.png $(SPECTRUM) "$(SPECTRUM_LABEL)"; \
+	else echo "no SPECTRUM file given, so doc/sine_spectrum.png was not made"; fi
 
 # Every sign-off configuration, whole, with its run time
 signoff: all
