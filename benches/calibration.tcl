@@ -96,36 +96,41 @@ foreach word [list $trims $mid] {
     }
 }
 
-# Cell parameters for the model, same instances. Each unary cell in turn is
-# alone on outp at trim 0 and then with each trim bit alone, while another
-# cell sits alone on cal_a at trim 0 (the current near the calibration node
-# voltage, read at the end of the turn); then each binary cell alone on outp,
-# and each unary cell again with the pedestals on. Here the clock runs only
-# for the one cycle that moves the switches, which keeps the run short and
-# the readings free of clock feedthrough. A trim bit needs no clock, and its
-# point holds 5 cycles because the small trim sources take tens of
-# nanoseconds to settle.
+# Cell parameters for the model, same instances: each unary cell alone on
+# outp in six trim states (trim 0, each bit alone in every cell, then trim 0
+# with the pedestals on), and each binary cell alone on outp. In the first
+# state another cell sits alone on cal_a at the same time (its current near
+# the calibration node voltage). Changing the trim word kicks vbp and vbc,
+# which relax with a time constant of up to 70 ns, so each state starts with
+# 30 cycles of settling. The clock runs only for the one cycle that moves the
+# switches, which keeps the long settling cheap and the readings free of
+# clock feedthrough.
 set places [dict create]
-set zero [dict create unary 0 binary 0 cal_sel 0 cal_bin 0 trims 0 ped 0 clock 1]
-lappend segments [dict replace $zero cycles 12]
-for {set cell 0} {$cell < 15} {incr cell} {
-    set turn [dict replace $zero unary [expr {1 << $cell}] cal_sel [expr {1 << (($cell + 7) % 15)}]]
-    dict set places base $cell [llength $segments]
-    lappend segments [dict replace $turn cycles $hold]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        dict set places step $cell $bit [llength $segments]
-        lappend segments [dict replace $turn cycles 5 clock 0 trims [expr {1 << (4 * $cell + $bit)}]]
+set states {{0 0} {1 0} {2 0} {4 0} {8 0} {0 1}}
+foreach state $states {
+    lassign $state code pedestal
+    set word 0
+    for {set i 0} {$i < 15} {incr i} {
+        set word [expr {$word | ($code << (4 * $i))}]
     }
-    dict set places cal [expr {($cell + 7) % 15}] [expr {[llength $segments] - 1}]
-}
-for {set cell 0} {$cell < 6} {incr cell} {
-    dict set places binary $cell [llength $segments]
-    lappend segments [dict replace $zero cycles $hold binary [expr {1 << $cell}]]
-}
-lappend segments [dict replace $zero cycles 12 ped 1]
-for {set cell 0} {$cell < 15} {incr cell} {
-    dict set places pedestal $cell [llength $segments]
-    lappend segments [dict replace $zero cycles $hold unary [expr {1 << $cell}] ped 1]
+    set zero [dict create unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped $pedestal clock 1]
+    lappend segments [dict replace $zero cycles 30]
+    for {set cell 0} {$cell < 15} {incr cell} {
+        dict set places $state $cell [llength $segments]
+        if {$state eq {0 0}} {
+            lappend segments [dict replace $zero cycles [expr {$hold + 1}] unary [expr {1 << $cell}] \
+                cal_sel [expr {1 << (($cell + 7) % 15)}]]
+            dict set places cal [expr {($cell + 7) % 15}] [expr {[llength $segments] - 1}]
+        } else {
+            lappend segments [dict replace $zero cycles $hold unary [expr {1 << $cell}]]
+        }
+    }
+    if {$state eq {0 0}} {
+        for {set cell 0} {$cell < 6} {incr cell} {
+            dict set places binary $cell [llength $segments]
+            lappend segments [dict replace $zero cycles $hold binary [expr {1 << $cell}]]
+        }
+    }
 }
 dict set places full [expr {$trimmed_first + $count - 1}]
 dict set places empty $trimmed_first

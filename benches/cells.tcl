@@ -18,8 +18,8 @@ proc cells::at {column index} {
     return [lindex [dict get $level $column] $index]
 }
 
-# Places holds the segment of each reading: base, step, cal, binary and
-# pedestal by cell (and bit), full (code 1023) and empty (code 0)
+# Places holds the segment of each reading: by trim state ({code pedestal})
+# and cell, cal and binary by cell, full (code 1023) and empty (code 0)
 proc cells::write_parameters {path table segments places} {
     variable level
     set level {}
@@ -33,7 +33,7 @@ proc cells::write_parameters {path table segments places} {
     set base {}
     set rout {}
     for {set cell 0} {$cell < 15} {incr cell} {
-        set point [dict get $places base $cell]
+        set point [dict get $places {0 0} $cell]
         set low_v [cells::at vout_p $point]
         set low_i [cells::at iload_p $point]
         set point [dict get $places cal $cell]
@@ -48,10 +48,10 @@ proc cells::write_parameters {path table segments places} {
             lappend rout inf
         }
         for {set bit 0} {$bit < 4} {incr bit} {
-            set step [expr {[cells::at iload_p [dict get $places step $cell $bit]] - $low_i}]
+            set step [expr {[cells::at iload_p [dict get $places [list [expr {1 << $bit}] 0] $cell]] - $low_i}]
             lappend lines [format "unary_step %d %d %.6e" $cell $bit $step]
         }
-        set step [expr {[cells::at iload_p [dict get $places pedestal $cell]] - $low_i}]
+        set step [expr {[cells::at iload_p [dict get $places {0 1} $cell]] - $low_i}]
         lappend lines [format "unary_pedestal %d %.6e" $cell $step]
     }
     for {set cell 0} {$cell < 6} {incr cell} {
