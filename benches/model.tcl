@@ -605,3 +605,16 @@ if {[llength $samples] != 8192} {
     error "model: the record holds [llength $samples] samples, not 8192"
 }
 puts "sfdr_dbc = [format %.2f [measure::sfdr $samples 173]]"
+
+# Spectrum for the datasheet plot in dBFS; full scale is taken as the
+# fundamental raised by the 0.5 dB that the codes leave below the code range
+set amplitudes [measure::amplitudes $samples]
+set full [expr {[lindex $amplitudes 173] * pow(10, 0.5 / 20)}]
+set lines [list "# model spectrum, corner $env(SIGNOFF_CORNER), seed $env(SIGNOFF_SEED): bin and dBFS"]
+for {set k 1} {$k < [llength $amplitudes]} {incr k} {
+    set level [expr {max([lindex $amplitudes $k] / $full, 1e-9)}]
+    lappend lines [format "%d %.2f" $k [expr {20 * log10($level)}]]
+}
+set handle [open [file join $folder sine_spectrum.txt] w]
+puts $handle [join $lines "\n"]
+close $handle

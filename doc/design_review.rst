@@ -62,15 +62,17 @@ names the test or run that covers it. A row whose run is not built yet says so.
      - high
      - The model is given the transistor trim codes and its DNL is compared with
        the DC points of the whole array. R13 tightens this.
-     - dnl bench, model_agreement (not built yet, listed in signoff/pending)
+     - calibration bench (the former dnl bench), model_agreement at every
+       corner with five seeds
    * - R6
      - The noise line of the DNL budget ignored the cells' drain noise and
        understated kT/C.
      - medium
      - Noise carried at 0.10 LSB as an estimate from .noise at 125 C. The trim
        step error is carried as a deterministic 5%.
-     - .noise make target (not built yet, listed in signoff/pending); the dnl
-       bench is noiseless
+     - ``make noise`` (tt, 1.8 V, 125 C), recorded in doc/datasheet.rst: its
+       estimate is 0.18 LSB at 3 sigma, over the 0.10 LSB line (R31); the
+       calibration bench is noiseless
    * - R7
      - start sampled as a level restarts calibration when the host holds start
        until cal_done, and loops for ever when start is tied high.
@@ -83,16 +85,16 @@ names the test or run that covers it. A row whose run is not built yet says so.
        and faster ones.
      - medium
      - Setup at both ss libraries, hold at both ff libraries, worst reported.
-     - flow bench, logic_setup and logic_hold (not built yet, listed in
-       signoff/pending)
+     - flow bench, logic_setup and logic_hold
    * - R9
      - The planted faults named three targets, none a model figure.
      - medium
      - Four faults: trim bits 2 and 3 swapped (search_error), cascodes in triode
        (model sfdr), a source on a neighbour's cascode in the layout (lvs), SAR
        sign inverted (logic_bench).
-     - the [[fault]] entries of signoff/kadwell.toml; the cascode and layout
-       faults are listed in signoff/pending until the model and the layout exist
+     - the [[fault]] entries of signoff/kadwell.toml and
+       signoff/unit_array.toml; the cascode fault is caught by the project
+       row unary_rout, not by sfdr (R32)
    * - R10
      - The CPU time table left out the whole bench's wait for bias start-up and
        the faults.
@@ -121,11 +123,11 @@ names the test or run that covers it. A row whose run is not built yet says so.
        check only that currents add up. A model without the pedestal would
        still agree.
      - medium
-     - In dnl the model keeps the transistor trim codes but computes each cell
-       current from the model bench's own parameters (base current, trim bits,
-       pedestal, output resistance).
-     - dnl bench, model_agreement (model not built yet, listed in
-       signoff/pending)
+     - The model keeps the transistor trim codes but computes each cell
+       current from its own equations, with the base current, trim bits,
+       pedestal and output resistance read by the calibration bench (R22).
+     - calibration bench, model_agreement; the model's pedestal, steps and
+       output resistance come from the bench's own DC points
 
 Review of the first landing
 ---------------------------
@@ -204,6 +206,7 @@ last column come from the runs named in the README's results table.
      - low
      - Static latches in the drivers (R26).
      - stopped-clock run (make stopped-clock), recorded in doc/failures.rst
+       and doc/datasheet.rst
    * - R21
      - The revised bench table still needed three waves of 14 to 16 minute
        runs on eight cores.
@@ -223,8 +226,8 @@ last column come from the runs named in the README's results table.
      - high
      - The calibration bench is to measure each cell's base current, trim
        steps, pedestal and output resistance in its own analog-only deck.
-     - calibration bench, model_agreement (the model is not built yet, listed
-       in signoff/pending)
+     - calibration bench, model_agreement, with the seed check comparing
+       the idle outn of its two decks
    * - R23
      - Switch wells tied to their common source put the switch in triode
        above 0.28 V at ss, 125 C, so 15 common nodes would load the output.
@@ -327,3 +330,51 @@ cases below (doc/failures.rst has the runs).
        (make dc-hold at 7bc462a).
      - make dc-hold (calibration bench at tt with KADWELL_DC_HOLD=4,
        samples 1 and 2), recorded in doc/failures.rst
+
+Model, flow and datasheet
+-------------------------
+
+The model, the logic's flow and the noise estimate added three findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The .noise estimate of the sense nodes and the preamplifier at tt,
+       125 C gives 469 uV rms, 0.18 LSB at 3 sigma, against the DNL budget's
+       0.10 LSB noise line. The drain noise of the selected cell's source and
+       cascode dominates, and the cascode's noise passes above its source
+       node's pole.
+     - medium
+     - Not fixed. With 0.18 LSB in the root sum the budget totals about
+       0.50 LSB, with no margin left. The calibration bench is noiseless, so
+       dnl_msb does not show it. Averaging several comparator decisions per
+       bit, or a lower sense node bandwidth, are the options.
+     - ``make noise``, recorded in doc/datasheet.rst
+   * - R32
+     - No slip in the cascode bias that leaves the unary cascodes in triode
+       moves the model's sfdr: four slips left the cells at 1 to 10 Mohm and
+       sfdr at 81.3 dBc, since 58 dBc needs some tens of kilohms per cell.
+     - medium
+     - The fault (a standard-threshold cascode diode) is caught by the
+       project row unary_rout, the smallest unary output resistance of the
+       model bench's block runs, held to the budget's 20 Mohm.
+     - model bench, unary_rout at every corner; the cascode_triode fault
+   * - R33
+     - The flow budgets comp_out at 6 ns after the clock edge that raises
+       comp_fire (2 ns out of the logic, 4 ns for the latch and the SR
+       latch), and the path from comp_out to the trim registers keeps 0.29 ns
+       of setup slack at ss_n40C_1v60. No bench measures the comparator's
+       decision delay from comp_fire.
+     - low
+     - Not changed. Registering the trim write enable one cycle earlier would
+       leave comp_out one gate before the trim registers, if the latch needs
+       more time.
+     - flow bench, logic_setup
+

@@ -397,3 +397,102 @@ took 1313 s. The two CI runs give the same figures. Against the CI run of
 ss). output_sum and the conversion error come from the whole deck, where
 only trtol changed between those commits; the dnl_msb figures also saw the DC
 points' 12-cycle settle (R30).
+
+Model bench: trim steps and output resistance under a moving bias
+-----------------------------------------------------------------
+
+The first cut of the model bench read the trim steps about 7% low and the
+pedestal at 0.36 LSB, and the unary output resistance at 1.8 Mohm or even
+negative (design runs of the model bench at tt, a08a04f). Switching all 15
+trim DACs at once kicks vbp, which then relaxes over tens of nanoseconds,
+and the bias still creeps by up to 0.3% over the run. Both move every source
+alike, so each reading is now scaled by the reference cell, whose drain stays
+at the calibration level, the trim points hold 100 ns, and the output
+sweep is read going up and coming down. The steps then read 0.50, 0.99, 1.98
+and 3.87 LSB and the pedestal 0.249 LSB at tt, and the output resistance 80
+to 600 Mohm.
+
+A later run gave sfdr 52.9 dBc with the trims spread from 2 to 14. The noise
+deck had measured the comparator's gain as zero, because at the operating
+point the second preamplifier stage was off (its floating gates settled at
+0.13 V), so the estimate came to 32 mV and the model's comparator decided at
+random. The noise is now taken at the first stage's outputs.
+
+The bench first took 4 minutes a run, most of it simulating the bias
+start-up in two decks. With en high from the operating point and a clock that
+runs only in short bursts it takes about 85 s at tt on one core.
+
+Icarus Verilog 13 treats ``cell`` as a reserved word (Verilog
+configurations), so the model's functions name their argument ``index``.
+
+Cascode fault: no bias slip moves sfdr
+--------------------------------------
+
+The planted fault was meant to leave the unary cascodes in triode and fail
+sfdr through the model's output resistance. Four slips were run on the model
+bench at tt without mismatch (a08a04f and c69bd63): vbc's pull-down gated by
+en instead of its complement, a standard-threshold cascode diode, ten times
+the diode current, and vbc pulled hard to vss. They left the smallest unary
+output resistance at 10, 2.1, 1.0 and 2.5 Mohm against 83 Mohm in the
+design, and the model's sfdr at 81.3 dBc in every case, as without them. With
+a pseudo-differential output the even order cancels and the third harmonic
+is about (N R_L / 4 Z)^2, so 58 dBc needs some tens of kilohms per unary
+cell, while the saturated on switch and the source's own output resistance
+keep every cell above 1 Mohm. An operating point of the standard-threshold
+slip at ff (the model bench's cell deck) shows the cascode at a Vds of 0.22 V
+against a Vdsat of 0.27 V, so in triode.
+
+The fault (tests/faults/cascode_triode.patch, the standard-threshold diode)
+is therefore caught by the project row unary_rout, the smallest unary output
+resistance of the model bench's block runs, held to the 20 Mohm that the DNL
+budget asks of a cell. With the fault it reads 2.1 Mohm at tt (c69bd63) and
+3.6 and 1.2 Mohm at ss and ff (``signoff sim`` on a patched copy of 27b2ba7,
+no mismatch), while sfdr stays at 81.3 dBc. sfdr does not catch it.
+
+Calibration bench: cell readings for the model
+----------------------------------------------
+
+The calibration bench's analog deck now also reads each cell's parameters
+for model_agreement. The first version read every unary cell alone on outp
+in six trim states with the clock running throughout, and the deck took 12.9
+minutes instead of about 5 (design run at tt without mismatch, ae2cb81). Each
+trim bit was then read one cycle after it was set, cell by cell, which read
+the steps 8% low: a bit's source and the bias lines it kicks take tens of
+nanoseconds to settle. Five cycles with the clock stopped still read them 2
+to 4% low and the next cell's trim-0 current 18 nA high, and the model's DNL
+came out 0.05 LSB below the transistors'.
+
+The readings now come in six trim states, each after 30 cycles of settling,
+and the clock runs only for the one cycle that moves the switches, so the
+simulator takes long steps through the rest. In the same run the model's
+MSB-transition DNL lies within 0.021 LSB of the transistors', and the deck
+takes about 6 minutes of a loaded core.
+
+OpenROAD flow of the logic
+--------------------------
+
+OpenSTA's ``sta::max_fanout_violation_count`` crashed with a segmentation
+fault when no fanout limit is set, so the flow bench counts slew and
+capacitance violations only. The flow writes the SDC for its later stages
+without ``set_timing_derate``, so global routing's repair ran without the 5%
+derate; flow/derate.tcl puts it back before global routing, which changed
+nothing in this design. The flow's last step writes and deletes a scratch
+file in make's working folder, which was the flow's own folder under /opt
+with ``make -C``; make now runs in the run folder. OpenSTA lists the 15 clock
+tree dummy loads as drivers without parasitics because they drive no net,
+so the bench ignores those and fails on any other.
+
+The logic's power rose from 0.53 mW (Yosys netlist, no clock tree, 5 fF
+output loads) to 1.20 mW on the routed netlist with its clock tree and 20 fF
+output loads (power bench at tt, 1cb849d). The clock tree and clock pins take
+0.64 mW of it.
+
+Noise estimate: the preamplifier's operating point
+--------------------------------------------------
+
+With auto-zero released nothing holds the preamplifier's stored nodes at DC,
+so about 45 pA of leakage pulled them to 0.13 V in the operating point and
+turned the second stage off (``make noise``, 10cbe36). The noise decks put a
+noiseless 100 Mohm across each reset switch, which holds the nodes within
+4.6 mV of vref and removes nothing above about 15 kHz, and the script fails
+if a held node lies more than 20 mV from vref.

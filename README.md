@@ -130,6 +130,9 @@ $FLOW_HOME, Tcl 8.6 and GNU make.
 | `make signoff` | builds the netlists and the logic image from source, then runs `signoff run` on every configuration in signoff/ |
 | `make test` | runs the tests of the measurement code, ending with "N passed, N failed" |
 | `make flow` | takes the logic through the OpenROAD flow into build/flow, as the flow bench does (about 5 minutes on one thread) |
+| `make model` | compiles the real-number model with the logic, as the model bench does |
+| `make noise` | the .noise estimate of the sense nodes and the comparator at tt, 125 C (about 20 s) |
+| `make plots` | the datasheet's plots in doc/ from the folders of a signoff run (ImageMagick's `magick` converts them) |
 | `make layout`, `make extract` | draw the unit array in Magic into build/layout and merge its extracted devices |
 | `make crossings`, `make stopped-clock`, `make dc-hold` | runs outside CI: the crossings, the outputs with the clock stopped, the DC points held twice as long |
 
@@ -146,10 +149,11 @@ checks that the committed copies are current.
 | layout/ | the Magic Tcl of the unit array, its extraction merge and its picture |
 | spice/ | the analog core wiring, the core with the logic, the logic's d_cosim subcircuit |
 | rtl/ | the logic and its d_cosim wrapper |
-| tb/ | the logic testbench with a real-number model of the array |
+| model/ | the real-number SystemVerilog model of the analog core |
+| tb/ | the logic testbench around the model, the model's testbench with the logic, the model's DC points |
 | benches/ | ngspice decks and the Tcl command benches |
 | flow/ | the logic's OpenROAD flow: its script, ORFS configuration, SDC and hooks |
 | scripts/ | measurement code (DNL, conversion error, settling, glitch area, spread) and the reading of the flow's reports |
 | tests/ | tests of the measurement code, own test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failure notes, crossing runs, the unit array picture |
+| doc/ | datasheet and its plots, design review, failure notes, crossing runs |
