@@ -610,7 +610,8 @@ puts "sfdr_dbc = [format %.2f [measure::sfdr $samples 173]]"
 # fundamental raised by the 0.5 dB that the codes leave below the code range
 set amplitudes [measure::amplitudes $samples]
 set full [expr {[lindex $amplitudes 173] * pow(10, 0.5 / 20)}]
-set lines [list "# model spectrum, corner $env(SIGNOFF_CORNER), seed $env(SIGNOFF_SEED): bin and dBFS"]
+set seed [expr {$env(SIGNOFF_SEED) eq "" ? "none" : $env(SIGNOFF_SEED)}]
+set lines [list "# model spectrum, corner $env(SIGNOFF_CORNER), seed $seed: bin and dBFS"]
 for {set k 1} {$k < [llength $amplitudes]} {incr k} {
     set level [expr {max([lindex $amplitudes $k] / $full, 1e-9)}]
     lappend lines [format "%d %.2f" $k [expr {20 * log10($level)}]]
