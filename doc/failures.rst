@@ -496,3 +496,18 @@ turned the second stage off (``make noise``, 10cbe36). The noise decks put a
 noiseless 100 Mohm across each reset switch, which holds the nodes within
 4.6 mV of vref and removes nothing above about 15 kHz, and the script fails
 if a held node lies more than 20 mV from vref.
+
+CI time with the model, the flow and the cell readings
+------------------------------------------------------
+
+The CI run of f4bb059 took 46 minutes on 8 cores (2764 s for kadwell, 318
+CPU minutes in all), against 29 minutes for the CI run of 7ecdff0. Each
+calibration run took 857 to 955 s of a loaded core, about 7 minutes for its
+logic deck and 7 to 8 minutes for its DC-point deck, which now also carries
+the cell readings of model_agreement. The 15 calibration runs took 226 of the
+318 CPU minutes. A reading costs about 47 time points, nearly all of them at
+the two clock edges that move the switches, so stopping the clock between
+readings saved only the idle cycles. The model bench's nine runs took 11 CPU
+minutes, the cascode fault's nine more about as much, and the flow and the
+power bench, which runs the flow again, 4 and 7 minutes.
+

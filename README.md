@@ -50,61 +50,34 @@ cal_done.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit
-7d9fa44 with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
+doc/datasheet.rst holds every figure of the specification at each corner,
+with its limit, its source (model, schematic or extracted layout) and its
+run, and the plots of DNL, full-scale settling and the model's spectrum. All
+of them come from one run of `.ci/run` on a fresh clone of commit f4bb059
+with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
 signoff/unit_array.toml), which exited 0 with SIGNOFF OPEN for kadwell and
-SIGNOFF PASS for the unit array. The CI run of d024ff2, which set the
-same trtol in the decks themselves, gave the same values. The unit array is
-the drawn and extracted layout (capacitance only, its units merged back into
-the schematic's devices); every other block is its schematic. signoff's own table (spec/table.md) says
-"on the schematic" for every row, but the netlist it simulated for the unit
-array (build/signoff/kadwell/netlists/unit_array.spice) is the extraction.
-Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high)
-and ff (1.9 V, 125 C, low); rows with mismatch use five fixed seeds. Rows not
-met and parts not built are listed in signoff/pending.
+SIGNOFF PASS for the unit array. `signoff run signoff/kadwell.toml` took
+2764 s and the unit array 12 s, and the whole `.ci/run` 46 minutes on 8 cores
+(318 CPU minutes); each calibration run took 14 to 16 minutes of a loaded
+core (about 7 for its logic deck and 7 to 8 for its DC-point deck). The test line was "131 passed, 0 failed".
 
-| Row | Limit | tt | ss | ff | Source | Status |
-|---|---|---|---|---|---|---|
-| function_typical, function_corners (conversion error after calibration) | 1 LSB | 0.054 LSB | 0.071 LSB | 0.066 LSB | extracted array | met |
-| output_sum (total current from cal_done on) | 1 LSB | 1.46 LSB | 1.36 LSB | 2.27 LSB | extracted array | not met |
-| precal_blocking (output movement before calibration) | 0.5 LSB | 0.043 LSB | 0.025 LSB | 0.090 LSB | extracted array | met |
-| dnl_msb after trim, 5 samples | 0.5 LSB | 0.23 to 0.39 LSB | 0.22 to 0.42 LSB | 0.22 to 0.36 LSB | extracted array | met |
-| dnl_msb_untrimmed (every trim at code 8), 5 samples | printed | 0.76 to 1.53 LSB | 0.83 to 1.57 LSB | 0.67 to 1.45 LSB | extracted array | stretch |
-| search_cycles, first search and restart, 5 samples | 16 cycles | 16 | 16 | 16 | extracted array | met |
-| search_error, first search and restart, 5 samples | 1 step | 0 | 0 | 0, and 1.07 in sample 2 | extracted array | not met in one ff sample |
-| settle_fullscale (ss, 1.7 V) | 8 ns | | 6.36 ns at -40 C, 9.16 ns at 125 C | | extracted array | not met at 125 C |
-| settle_midscale (ss, 1.7 V) | 8 ns | | 2.12 ns at -40 C, 1.33 ns at 125 C | | extracted array | met |
-| glitch (stretch) | 5 pVs | 0.92 pVs | 2.55 pVs | 2.40 pVs | extracted array | met |
-| startup (en to 0.1 LSB) | 2000 ns | 190 ns | 186 ns | 300 ns | extracted array | met |
-| bias_stability (phase margin of the vbp loop) | 45 deg | 86.6 deg | 87.4 deg | 86.0 deg | schematic | met |
-| power, 2.1 MHz sine | 5 mW | 2.79 mW | | | extracted array | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | logic | met |
-| area_unit_array | printed | 34,964 um2 | | | layout | printed |
-| model_agreement, cal_cycles, sfdr | | | | | | model not built |
-| logic_setup, logic_hold, logic_route | | | | | | flow not built |
-
-Rows of the project's own:
-
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| trim_steps (trim bench, every trim code step within 0.5 LSB plus or minus 0.25) | 0.25 LSB | 0.012 to 0.021 LSB | met |
-| comp_offset_mv (comparator bench, residual input offset, 5 samples) | 0.4 mV | 0.10 to 0.58 mV, one ff sample over | not met |
-| feedthrough (settle bench, output movement with code 0 or 1023 held) | 0.1 LSB | 0.038 at tt, 0.029 at ss, 0.041 at ff | met |
-| cell_spread (unit_array configuration, extracted array, 5 samples) | 3.75 LSB | 0.43 to 0.81 LSB | met |
+Four rows are not met and stand in signoff/pending with their best figures:
+output_sum (2.27 LSB at ff against 1 LSB), search_error (1.07 steps in one ff
+sample against 1), settle_fullscale (9.16 ns at ss, 125 C against 8 ns) and
+the project's comp_offset_mv (0.58 mV in one ff sample against 0.4 mV). Every
+other row is met, among them dnl_msb (at most 0.42 LSB), model_agreement (at
+most 0.053 LSB), cal_cycles (240), sfdr (at least 66.4 dBc on the model),
+power (3.46 mW) and the logic's slack (0.288 ns setup, 0.224 ns hold, no
+routing violation).
 
 The unit array is DRC clean (Magic and KLayout) and LVS matched in its own
-configuration, and the planted layout fault failed its LVS. The unit array
-bench run on the extracted array and on its schematic
-(`signoff sim signoff/unit_array.toml unit_array --corner tt --samples 5`,
-with and without `--schematic`, at 915b493) gives the same 15 untrimmed cell
-currents, equal in every printed digit, in each of the five samples, because
-the capacitance-only extraction keeps the schematic's devices and their
-mismatch draws, so the untrimmed MSB-transition DNL of both is the same. Both
-planted faults of signoff/kadwell.toml were caught: the swapped trim bits fail
-trim_steps and the SAR sign fault fails the logic bench.
-`signoff run signoff/kadwell.toml` took 1299 s and the unit array 9 s, and the
-whole `.ci/run` 1313 s (22 minutes) on 8 cores. The test line was "49 passed,
-0 failed".
+configuration. All four planted faults were caught in that CI run: the
+swapped trim bits fail trim_steps, the SAR sign fault fails the logic bench,
+the layout source on a neighbour's cascode fails LVS in the unit array's
+configuration, and the standard-threshold cascode diode, which leaves the
+unary cascodes in triode, fails the project row unary_rout on the model
+bench. That fault does not move the model's sfdr (R32 in
+doc/design_review.rst).
 
 Conversion error, output sum and pre-calibration movement are read once a
 cycle, 0.5 ns before the falling clock edge that moves the drivers, so they
@@ -123,7 +96,7 @@ met yet with its best value and each part not built yet.
 The other tools are ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, xschem
 with the SKY130 PDK under $PDK_ROOT, Magic and Netgen, KLayout (for the layout
 picture), Yosys, OpenROAD and OpenSTA with the OpenROAD flow scripts under
-$FLOW_HOME, Tcl 8.6 and GNU make.
+$FLOW_HOME, ImageMagick (only for `make plots`), Tcl 8.6 and GNU make.
 
 | Command | What it does |
 |---|---|
