@@ -25,41 +25,41 @@ fs_cold, fs_hot    fs, 1.7 V, -40 C and 125 C
 Results
 -------
 
-=========================  ==============  ===============================  =======
-Bench (row)                Crossing        Figure                           Verdict
-=========================  ==============  ===============================  =======
-trim (trim_steps)          ss_cold_rlow    0.012 LSB                        met
-trim (trim_steps)          ff_hot_low_vdd  0.021 LSB                        met
-trim (trim_steps)          sf_cold         0.010 LSB                        met
-trim (trim_steps)          sf_hot          0.021 LSB                        met
-trim (trim_steps)          fs_cold         0.012 LSB                        met
-trim (trim_steps)          fs_hot          0.023 LSB                        met
-stability (bias_stability) ss_cold_rlow    87.4 deg                         met
-stability (bias_stability) ff_hot_low_vdd  86.0 deg                         met
-stability (bias_stability) sf_cold         87.6 deg                         met
-stability (bias_stability) sf_hot          86.9 deg                         met
-stability (bias_stability) fs_cold         86.2 deg                         met
-stability (bias_stability) fs_hot          86.0 deg                         met
-startup (startup)          ss_cold_rlow    186 ns                           met
-startup (startup)          ff_hot_low_vdd  212 ns                           met
-startup (startup)          sf_cold         175 ns                           met
-startup (startup)          sf_hot          234 ns                           met
-startup (startup)          fs_cold         175 ns                           met
-startup (startup)          fs_hot          301 ns                           met
-comparator (comp_offset)   ss_cold_rlow    0.20 mV                          met
-comparator (comp_offset)   ff_hot_low_vdd  0.34 mV                          met
-comparator (comp_offset)   sf_cold         0.20 mV                          met
-comparator (comp_offset)   sf_hot          0.20 mV                          met
-comparator (comp_offset)   fs_cold         0.20 mV                          met
-comparator (comp_offset)   fs_hot          0.20 mV                          met
-settle (settle_fullscale)  ss_cold_rlow    4.39 ns at -40 C, 5.09 at 125 C  met
-settle (settle_fullscale)  ff_hot_low_vdd  6.13 ns at -40 C, 11.06 at 125 C missed
-settle (settle_fullscale)  sf, 1.7 V       5.28 ns at -40 C, 6.62 at 125 C  met
-settle (settle_fullscale)  fs, 1.7 V       5.09 ns at -40 C, 8.85 at 125 C  missed
-settle (settle_midscale)   every crossing  2.08 ns or less                  met
-settle (glitch)            every crossing  2.89 pVs or less                 met
-settle (feedthrough)       every crossing  0.057 LSB or less                met
-=========================  ==============  ===============================  =======
+==========================  ==============  ================================  =======
+Bench (row)                 Crossing        Figure                            Verdict
+==========================  ==============  ================================  =======
+trim (trim_steps)           ss_cold_rlow    0.012 LSB                         met
+trim (trim_steps)           ff_hot_low_vdd  0.021 LSB                         met
+trim (trim_steps)           sf_cold         0.010 LSB                         met
+trim (trim_steps)           sf_hot          0.021 LSB                         met
+trim (trim_steps)           fs_cold         0.012 LSB                         met
+trim (trim_steps)           fs_hot          0.023 LSB                         met
+stability (bias_stability)  ss_cold_rlow    87.4 deg                          met
+stability (bias_stability)  ff_hot_low_vdd  86.0 deg                          met
+stability (bias_stability)  sf_cold         87.6 deg                          met
+stability (bias_stability)  sf_hot          86.9 deg                          met
+stability (bias_stability)  fs_cold         86.2 deg                          met
+stability (bias_stability)  fs_hot          86.0 deg                          met
+startup (startup)           ss_cold_rlow    186 ns                            met
+startup (startup)           ff_hot_low_vdd  212 ns                            met
+startup (startup)           sf_cold         175 ns                            met
+startup (startup)           sf_hot          234 ns                            met
+startup (startup)           fs_cold         175 ns                            met
+startup (startup)           fs_hot          301 ns                            met
+comparator (comp_offset)    ss_cold_rlow    0.20 mV                           met
+comparator (comp_offset)    ff_hot_low_vdd  0.34 mV                           met
+comparator (comp_offset)    sf_cold         0.20 mV                           met
+comparator (comp_offset)    sf_hot          0.20 mV                           met
+comparator (comp_offset)    fs_cold         0.20 mV                           met
+comparator (comp_offset)    fs_hot          0.20 mV                           met
+settle (settle_fullscale)   ss_cold_rlow    4.39 ns at -40 C, 5.09 at 125 C   met
+settle (settle_fullscale)   ff_hot_low_vdd  6.13 ns at -40 C, 11.06 at 125 C  missed
+settle (settle_fullscale)   sf, 1.7 V       5.28 ns at -40 C, 6.62 at 125 C   met
+settle (settle_fullscale)   fs, 1.7 V       5.09 ns at -40 C, 8.85 at 125 C   missed
+settle (settle_midscale)    every crossing  2.08 ns or less                   met
+settle (glitch)             every crossing  2.89 pVs or less                  met
+settle (feedthrough)        every crossing  0.057 LSB or less                 met
+==========================  ==============  ================================  =======
 
 Full-scale settling misses at 1.7 V and 125 C with ff and fs devices, as it
 does at ss (R15 and R23): the on switch leaves saturation at
