@@ -43,21 +43,6 @@ foreach phase $phases {
     }
 }
 
-proc at {t} {
-    return [format %.6gn [expr {$t * 1e9}]]
-}
-
-# Control pulses as the logic drives them, 0.1 ns edges
-proc pulses {name windows} {
-    set points [list "0 0"]
-    foreach window $windows {
-        lassign $window begin end
-        lappend points "[at $begin] 0" "[at [expr {$begin + 0.1e-9}]] {vdd}"
-        lappend points "[at $end] {vdd}" "[at [expr {$end + 0.1e-9}]] 0"
-    }
-    return "v$name $name 0 pwl([join $points { }])"
-}
-
 set az {}
 set fire {}
 set common_points [list "0 [lindex $comparisons 0 0]"]

@@ -9,10 +9,6 @@ set folder [runs::dir]
 set period $schedule::period
 set lsb [expr {62.5e-6 / 64}]
 
-proc at {t} {
-    return [format %.6gn [expr {$t * 1e9}]]
-}
-
 proc microamps {amps} {
     return [format %.4f [expr {$amps * 1e6}]]
 }
@@ -412,16 +408,6 @@ foreach value $fine {
 }
 foreach value {1.5e-3 3e-3} {
     lappend comparisons [list $value 1]
-}
-
-proc pulses {name windows} {
-    set points [list "0 0"]
-    foreach window $windows {
-        lassign $window begin end
-        lappend points "[at $begin] 0" "[at [expr {$begin + 0.1e-9}]] {vdd}"
-        lappend points "[at $end] {vdd}" "[at [expr {$end + 0.1e-9}]] 0"
-    }
-    return "v$name $name 0 pwl([join $points { }])"
 }
 
 set comparison_first 10e-9

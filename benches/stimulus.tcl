@@ -49,3 +49,19 @@ proc idle_calibration {} {
     lappend lines [static_source ped_on 1]
     return [join $lines "\n"]
 }
+
+# A time in ngspice's nanosecond notation
+proc at {t} {
+    return [format %.6gn [expr {$t * 1e9}]]
+}
+
+# Control pulses as the logic drives them, 0.1 ns edges
+proc pulses {name windows} {
+    set points [list "0 0"]
+    foreach window $windows {
+        lassign $window begin end
+        lappend points "[at $begin] 0" "[at [expr {$begin + 0.1e-9}]] {vdd}"
+        lappend points "[at $end] {vdd}" "[at [expr {$end + 0.1e-9}]] 0"
+    }
+    return "v$name $name 0 pwl([join $points { }])"
+}
