@@ -101,7 +101,7 @@ $FLOW_HOME, ImageMagick (only for `make plots`), Tcl 8.6 and GNU make.
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the netlists and the logic image from source, then runs `signoff run` on every configuration in signoff/ |
-| `make test` | runs the tests of the measurement code, ending with "N passed, N failed" |
+| `make test` | runs the tests of the measurement code and of the model's DC levels, ending with "N passed, N failed" |
 | `make flow` | takes the logic through the OpenROAD flow into build/flow, as the flow bench does (about 5 minutes on one thread) |
 | `make model` | compiles the real-number model with the logic, as the model bench does |
 | `make noise` | the .noise estimate of the sense nodes and the comparator at tt, 125 C (about 20 s) |
@@ -127,6 +127,6 @@ checks that the committed copies are current.
 | benches/ | ngspice decks and the Tcl command benches |
 | flow/ | the logic's OpenROAD flow: its script, ORFS configuration, SDC and hooks |
 | scripts/ | measurement code (DNL, conversion error, settling, glitch area, spread) and the reading of the flow's reports |
-| tests/ | tests of the measurement code, own test inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of the measurement code and of the model's DC levels, own test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet and its plots, design review, failure notes, crossing runs |
