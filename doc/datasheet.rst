@@ -140,11 +140,11 @@ from code 8. en low aborts everything.
 Characteristics
 ---------------
 
-Every figure in the two tables below comes from the CI run of f4bb059:
-``.ci/run`` on a fresh clone with an empty HOME, which exited 0 after 46
+Every figure in the two tables below comes from the CI run of c94d629:
+``.ci/run`` on a fresh clone with an empty HOME, which exited 0 after 38
 minutes on 8 cores with SIGNOFF OPEN for signoff/kadwell.toml (the four rows
 marked not met stand in signoff/pending) and SIGNOFF PASS for
-signoff/unit_array.toml, and whose test line was "131 passed, 0 failed".
+signoff/unit_array.toml, and whose test line was "137 passed, 0 failed".
 Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors
 high) and ff (1.9 V, 125 C, low). Rows with mismatch use fixed seeds: five
 samples on the calibration and comparator benches, three on the model bench.
@@ -361,8 +361,9 @@ Noise estimate
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise of a comparison is an estimate from .noise at the
 operating point of one comparison (``make noise`` at f4bb059, tt devices,
-1.8 V, 125 C, schematic cells with the extracted unit array). The
-calibration bench itself is noiseless.
+1.8 V, 125 C, schematic cells with the extracted unit array; c94d629
+changes none of the files it reads). The calibration bench itself is
+noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -423,7 +424,7 @@ Plots
 -----
 
 Each plot is made by ``make plots`` from the folders of the CI run of
-f4bb059 (the plot titles name the clone the run used).
+c94d629 (the plot titles name the clone the run used).
 
 DNL at the 15 MSB transitions after trim and with every trim at code 8, at
 each corner and for each of the five samples (calibration bench, extracted

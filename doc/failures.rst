@@ -509,5 +509,7 @@ the cell readings of model_agreement. The 15 calibration runs took 226 of the
 the two clock edges that move the switches, so stopping the clock between
 readings saved only the idle cycles. The model bench's nine runs took 11 CPU
 minutes, the cascode fault's nine more about as much, and the flow and the
-power bench, which runs the flow again, 4 and 7 minutes.
+power bench, which runs the flow again, 4 and 7 minutes. The CI run of
+c94d629, with the machine otherwise idle, took 38 minutes (2266 s for
+kadwell, 268 CPU minutes), with calibration runs of 706 to 865 s.
 
