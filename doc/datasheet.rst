@@ -113,15 +113,16 @@ Transfer
 
 One LSB is 62.5 uA / 64 = 0.977 uA, and full scale is 1023 LSB (0.999 mA),
 which puts 0.5 V on a 500 ohm load. Code 0 steers every cell to outn and code
-1023 every cell to outp. The differential output is v(outp) - v(outn). The
-switches follow a code from the falling clock edge after the rising edge that
-samples it, so the latency is 1.5 cycles after cal_done. Before cal_done every
-cell sits on outn whatever the code.
+1023 every cell to outp. The differential output is v(outp) - v(outn). A
+code sampled on a rising clock edge is decoded and registered at the next
+rising edge, and the drivers pass it to the switches at the falling edge
+after that, 1.5 cycles after the code was sampled. Before cal_done every cell
+sits on outn whatever the code.
 
 Calibration
 -----------
 
-#. Raise en. The bias generator settles within 190 to 300 ns over the corners
+#. Raise en. The bias generator settles within 186 to 300 ns over the corners
    (startup row).
 #. Give start a rising edge at least 2 us later. The edge is sampled on the
    rising clock edge.
