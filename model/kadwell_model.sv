@@ -145,11 +145,31 @@ module kadwell_model (
     vcal_b = relaxed(start_b, target_b, sense_b * sense_cap_b, dt);
   endtask
 
+  // Node current as the latched switches route it: 0 outp, 1 outn, 2 cal_a, 3 cal_b
+  function automatic real node_current(int node, real volts);
+    case (node)
+      0: return current_p(volts);
+      1: return current_n(volts);
+      2: return current_a(volts);
+      default: return current_b(volts);
+    endcase
+  endfunction
+
   // Settled node voltages, v = R * I(v) by fixed-point steps from the last
   // target; each step shrinks the error by R dI/dv, which is small, and 1 nV is
   // about 2e-6 LSB.
-  task automatic settle();
+  function automatic real solved(int node, real resistance, real guess);
     real previous;
+    for (int k = 0; k < 8; k++) begin
+      previous = guess;
+      guess = resistance * node_current(node, guess);
+      if (abs(guess - previous) < 1e-9)
+        break;
+    end
+    return guess;
+  endfunction
+
+  task automatic settle();
     refresh();
     start_p = vout_p;
     start_n = vout_n;
@@ -158,30 +178,10 @@ module kadwell_model (
     change_time = $realtime;
     if (!loaded)
       return;
-    for (int k = 0; k < 8; k++) begin
-      previous = target_p;
-      target_p = load_p * current_p(target_p);
-      if (abs(target_p - previous) < 1e-9)
-        break;
-    end
-    for (int k = 0; k < 8; k++) begin
-      previous = target_n;
-      target_n = load_n * current_n(target_n);
-      if (abs(target_n - previous) < 1e-9)
-        break;
-    end
-    for (int k = 0; k < 8; k++) begin
-      previous = target_a;
-      target_a = sense_a * current_a(target_a);
-      if (abs(target_a - previous) < 1e-9)
-        break;
-    end
-    for (int k = 0; k < 8; k++) begin
-      previous = target_b;
-      target_b = sense_b * current_b(target_b);
-      if (abs(target_b - previous) < 1e-9)
-        break;
-    end
+    target_p = solved(0, load_p, target_p);
+    target_n = solved(1, load_n, target_n);
+    target_a = solved(2, sense_a, target_a);
+    target_b = solved(3, sense_b, target_b);
   endtask
 
   // One settle for every latch edge and every trim change
