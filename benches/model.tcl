@@ -13,7 +13,7 @@ proc microamps {amps} {
     return [format %.4f [expr {$amps * 1e6}]]
 }
 
-# Supply, iref and a clock that runs only in bursts. en is high from the
+# The bench pins with a clock that runs only in bursts. en is high from the
 # operating point on, so the runs start near the settled bias and skip the
 # start-up. Between bursts the drivers hold their switches statically, so the
 # currents read there are DC values free of clock feedthrough.
@@ -29,18 +29,7 @@ proc pins {bursts} {
             lappend points "[at $fall] {vdd}" "[at [expr {$fall + 0.2e-9}]] 0"
         }
     }
-    return [join [list \
-        "vsupply vdd 0 {vdd}" \
-        "vground vss 0 0" \
-        "vclk clk_source 0 pwl([join $points { }])" \
-        "rclk clk_source clk 50" \
-        "ven en_source 0 {vdd}" \
-        "ren en_source en 50" \
-        "iref_source vdd iref 20u" \
-        "rref_source vdd iref 10meg" \
-        "cref_source iref vss 1p" \
-        "dref_compliance iref vdd compliance" \
-        ".model compliance d is=1e-14 n=1"] "\n"]
+    return [runs::pins "vclk clk_source 0 pwl([join $points { }])" "ven en_source 0 {vdd}"]
 }
 
 # Levels held from given times: events {time value}, 0.2 ns ramps

@@ -112,12 +112,26 @@ proc runs::segment_sources {segments first} {
     return [join $lines "\n"]
 }
 
+# The bench pins of pins.spice, with other clock or enable sources in place
+# of its own where given
+proc runs::pins {{clock ""} {enable ""}} {
+    variable root
+    set handle [open [file join $root benches pins.spice] r]
+    set pins [read $handle]
+    close $handle
+    foreach {pattern line} [list {^vclk clk_source 0 .*$} $clock {^ven en_source 0 .*$} $enable] {
+        if {$line ne "" && ![regsub -line $pattern $pins $line pins]} {
+            error "runs: no source for [lindex $line 0] in pins.spice"
+        }
+    }
+    return $pins
+}
+
 # The clock of a segmented run. A segment with a clock key gets only that
 # many cycles of clock at its start and none after, so the drivers hold their
 # switches statically and the simulator takes long steps through the rest;
 # the others get a clock in every cycle, as pins.spice gives it.
 proc runs::segment_clock {segments first} {
-    variable root
     set points {"0 0"}
     set n $first
     foreach segment $segments {
@@ -133,16 +147,7 @@ proc runs::segment_clock {segments first} {
         }
         incr n $cycles
     }
-
-    # The bench pins, their clock source replaced
-    set handle [open [file join $root benches pins.spice] r]
-    set pins [read $handle]
-    close $handle
-    set clock "vclk clk_source 0 pwl(\n+ [join $points "\n+ "]\n+ )"
-    if {![regsub -line {^vclk clk_source 0 pulse\(.*\)$} $pins $clock pins]} {
-        error "runs: no clock source in pins.spice"
-    }
-    return $pins
+    return [runs::pins "vclk clk_source 0 pwl(\n+ [join $points "\n+ "]\n+ )"]
 }
 
 # Settled value of a column at the end of every segment: the mean over the
