@@ -57,9 +57,8 @@ proc plots::by_corner {a b} {
     return $order
 }
 
-# The DNL lines of one calibration log: '# dnl after trim' and, where the bench
-# prints it, '# dnl untrimmed', 15 numbers each. Returns a dict with trimmed
-# and, if present, untrimmed.
+# The DNL lines of one calibration log, '# dnl after trim' and '# dnl
+# untrimmed', 15 numbers each, as a dict with trimmed and untrimmed
 proc plots::read_dnl {path} {
     if {![file readable $path]} {
         error "plots: no log $path"
@@ -89,8 +88,10 @@ proc plots::read_dnl {path} {
             dict set result $key $values
         }
     }
-    if {![dict exists $result trimmed]} {
-        error "plots: $path has no '# dnl after trim' line"
+    foreach {key prefix} {trimmed "# dnl after trim" untrimmed "# dnl untrimmed"} {
+        if {![dict exists $result $key]} {
+            error "plots: $path has no '$prefix' line"
+        }
     }
     return $result
 }
@@ -360,19 +361,11 @@ proc plots::dnl_plot {png runs} {
 
     set corners {}
     set all {}
-    set with_untrimmed 0
     foreach log $logs {
         lassign $log corner sample path
         set dnl [plots::read_dnl $path]
         dict lappend corners $corner [list $sample $dnl]
-        lappend all {*}[dict get $dnl trimmed]
-        if {[dict exists $dnl untrimmed]} {
-            lappend all {*}[dict get $dnl untrimmed]
-            incr with_untrimmed
-        }
-    }
-    if {$with_untrimmed > 0 && $with_untrimmed < [llength $logs]} {
-        error "plots: only $with_untrimmed of [llength $logs] logs have the '# dnl untrimmed' line"
+        lappend all {*}[dict get $dnl trimmed] {*}[dict get $dnl untrimmed]
     }
     set limit [expr {max(0.6, ceil(10 * [lindex [lsort -real [lmap value $all {expr {abs($value)}}]] end] + 1) / 10.0)}]
 
@@ -390,13 +383,11 @@ proc plots::dnl_plot {png runs} {
         foreach kind {untrimmed trimmed} colour [list [lindex $colours 1] [lindex $colours 0]] {
             foreach entry $samples {
                 lassign $entry sample dnl
-                if {[dict exists $dnl $kind]} {
-                    set points {}
-                    foreach k $transitions value [dict get $dnl $kind] {
-                        lappend points $k $value
-                    }
-                    lappend series [dict create points $points colour $colour width 1 markers 1]
+                set points {}
+                foreach k $transitions value [dict get $dnl $kind] {
+                    lappend points $k $value
                 }
+                lappend series [dict create points $points colour $colour width 1 markers 1]
             }
         }
         foreach bound {0.5 -0.5} {
@@ -408,9 +399,8 @@ proc plots::dnl_plot {png runs} {
             ylabel "DNL (LSB)" heading "$corner, $samples_text" series $series]]
         incr left 250
     }
-    set untrimmed [expr {$with_untrimmed ? "untrimmed (every trim at code 8)" : "untrimmed: no '# dnl untrimmed' line in these logs"}]
     lappend parts [plots::legend 20 [expr {$height - 4}] [list \
-        [list [lindex $colours 0] "after trim"] [list [lindex $colours 1] $untrimmed] \
+        [list [lindex $colours 0] "after trim"] [list [lindex $colours 1] "untrimmed (every trim at code 8)"] \
         [list #c0392b "dnl_msb limit, 0.5 LSB" "5,3"]]]
     plots::write_png $png $width [expr {$height + 40}] [list \
         "DNL at the 15 MSB transitions (code 64k-1 to 64k), calibration bench" \

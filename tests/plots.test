@@ -31,13 +31,13 @@ test dnl-order "the untrimmed line may come first and keeps its sign" -body {
     list [lindex [dict get $dnl trimmed] 0] [lindex [dict get $dnl untrimmed] end]
 } -result {-0.420 -1.570}
 
-test dnl-trimmed-only "a log without the untrimmed line gives the trimmed one alone" -setup {
+test dnl-trimmed-only "a log without the untrimmed line is refused" -setup {
     set path [makeFile "# dnl after trim [lrepeat 15 0.1]\n" trimmed_only.log]
 } -body {
-    dict keys [plots::read_dnl $path]
+    plots::read_dnl $path
 } -cleanup {
     removeFile trimmed_only.log
-} -result trimmed
+} -returnCodes error -match glob -result "*has no '# dnl untrimmed' line"
 
 foreach {name message} {
     short "*has 14 values, not 15"
