@@ -455,18 +455,19 @@ Calibration bench: cell readings for the model
 The calibration bench's analog deck now also reads each cell's parameters
 for model_agreement. The first version read every unary cell alone on outp
 in six trim states with the clock running throughout, and the deck took 12.9
-minutes instead of about 5 (design run at tt without mismatch, ae2cb81). Each
-trim bit was then read one cycle after it was set, cell by cell, which read
-the steps 8% low: a bit's source and the bias lines it kicks take tens of
-nanoseconds to settle. Five cycles with the clock stopped still read them 2
-to 4% low and the next cell's trim-0 current 18 nA high, and the model's DNL
-came out 0.05 LSB below the transistors'.
+minutes against 7.2 for the calibration deck before it (design run at tt
+without mismatch, ae2cb81, the calibration deck's table reused for the later
+trials). Each trim bit was then read one cycle after it was set, cell by
+cell, which read the steps 8% low: a bit's source and the bias lines it kicks
+take tens of nanoseconds to settle. Five cycles with the clock stopped still
+read them 2 to 4% low and the next cell's trim-0 current 18 nA high, and the
+model's DNL came out 0.05 LSB below the transistors'.
 
 The readings now come in six trim states, each after 30 cycles of settling,
 and the clock runs only for the one cycle that moves the switches, so the
-simulator takes long steps through the rest. In the same run the model's
-MSB-transition DNL lies within 0.021 LSB of the transistors', and the deck
-takes about 6 minutes of a loaded core.
+simulator takes long steps through the rest. A design run of that deck at tt
+without mismatch (the deck of 7514597) put the model's MSB-transition DNL
+within 0.021 LSB of the transistors' and took 6.1 minutes of a loaded core.
 
 OpenROAD flow of the logic
 --------------------------

@@ -59,7 +59,7 @@ signoff/unit_array.toml), which exited 0 with SIGNOFF OPEN for kadwell and
 SIGNOFF PASS for the unit array. `signoff run signoff/kadwell.toml` took
 2266 s and the unit array 9 s, and the whole `.ci/run` 38 minutes on 8 cores
 (268 CPU minutes); each calibration run took 12 to 14 minutes of a loaded
-core (about 6 for its logic deck and 6 to 7.5 for its DC-point deck). The
+core (about 6 for its logic deck and 6 to 8 for its DC-point deck). The
 test line was "137 passed, 0 failed". The CI run of f4bb059, which lacks the
 tests of the model's DC levels and keeps the comparator's pulse writer in
 the comparator and model benches, gave the same value for every row.
