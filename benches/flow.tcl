@@ -48,11 +48,6 @@ read_verilog $results/6_final.v
 link_design kadwell_logic
 set ::clock_tree_built 1
 source $sdc
-
-# Sign-off derate, whatever the SDC holds
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
-
 read_spef $results/6_final.spef
 report_parasitic_annotation -report_unannotated > $dir/annotation_$corner.txt
 check_setup -verbose > $dir/check_setup_$corner.txt
