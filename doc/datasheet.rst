@@ -141,8 +141,8 @@ from code 8. en low aborts everything.
 Characteristics
 ---------------
 
-Every figure in the two tables below comes from the CI run of c94d629:
-``.ci/run`` on a fresh clone with an empty HOME, which exited 0 after 38
+Every figure in the two tables below comes from the CI run of 964c2af:
+``.ci/run`` on a fresh clone with an empty HOME, which exited 0 after 37
 minutes on 8 cores with SIGNOFF OPEN for signoff/kadwell.toml (the four rows
 marked not met stand in signoff/pending) and SIGNOFF PASS for
 signoff/unit_array.toml, and whose test line was "137 passed, 0 failed".
@@ -362,7 +362,7 @@ Noise estimate
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise of a comparison is an estimate from .noise at the
 operating point of one comparison (``make noise`` at f4bb059, tt devices,
-1.8 V, 125 C, schematic cells with the extracted unit array; c94d629
+1.8 V, 125 C, schematic cells with the extracted unit array; 964c2af
 changes none of the files it reads). The calibration bench itself is
 noiseless.
 
@@ -425,7 +425,7 @@ Plots
 -----
 
 Each plot is made by ``make plots`` from the folders of the CI run of
-c94d629 (the plot titles name the clone the run used).
+964c2af (the plot titles name the clone the run used).
 
 DNL at the 15 MSB transitions after trim and with every trim at code 8, at
 each corner and for each of the five samples (calibration bench, extracted

@@ -136,7 +136,7 @@ The first landing was reviewed from the waveforms of a fresh-clone CI run and
 from DC runs of the core (R14 to R20), the revised plan was read again (R21 to
 R25), and the settle waveforms were read once more (R26). The figures in the
 last column that name no run come from the CI run of 7d9fa44, whose values
-the CI run of c94d629 repeats for every row but power.
+the CI run of 964c2af repeats for every row but power.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +220,8 @@ the CI run of c94d629 repeats for every row but power.
        run of 7d9fa44 a whole run took 5 to 6 minutes and a calibration run
        7 to 9 minutes of a loaded core, and the CI run took 1313 s, 1299 s
        of it for kadwell. With the cell readings of model_agreement, the
-       model and the flow, the CI runs of f4bb059 and c94d629 took 46 and
-       38 minutes, with calibration runs of 12 to 16 minutes
+       model and the flow, the CI runs of f4bb059, c94d629 and 964c2af took
+       46, 38 and 37 minutes, with calibration runs of 10 to 16 minutes
        (doc/failures.rst), inside the 50-minute bar but over the 30
        minutes aimed at.
      - each configuration's time printed by .ci/run

@@ -512,5 +512,7 @@ readings saved only the idle cycles. The model bench's nine runs took 11 CPU
 minutes, the cascode fault's nine more about as much, and the flow and the
 power bench, which runs the flow again, 4 and 7 minutes. The CI run of
 c94d629, with the machine otherwise idle, took 38 minutes (2266 s for
-kadwell, 268 CPU minutes), with calibration runs of 706 to 865 s.
+kadwell, 268 CPU minutes), with calibration runs of 706 to 865 s, and the CI
+run of 964c2af 37 minutes (2185 s, 255 CPU minutes), with calibration runs
+of 579 to 870 s.
 

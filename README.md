@@ -53,16 +53,16 @@ cal_done.
 doc/datasheet.rst holds every figure of the specification at each corner,
 with its limit, its source (model, schematic or extracted layout) and its
 run, and the plots of DNL, full-scale settling and the model's spectrum. All
-of them come from one run of `.ci/run` on a fresh clone of commit c94d629
+of them come from one run of `.ci/run` on a fresh clone of commit 964c2af
 with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
 signoff/unit_array.toml), which exited 0 with SIGNOFF OPEN for kadwell and
 SIGNOFF PASS for the unit array. `signoff run signoff/kadwell.toml` took
-2266 s and the unit array 9 s, and the whole `.ci/run` 38 minutes on 8 cores
-(268 CPU minutes); each calibration run took 12 to 14 minutes of a loaded
-core (about 6 for its logic deck and 6 to 8 for its DC-point deck). The
-test line was "137 passed, 0 failed". The CI run of f4bb059, which lacks the
-tests of the model's DC levels and keeps the comparator's pulse writer in
-the comparator and model benches, gave the same value for every row.
+2185 s and the unit array 8 s, and the whole `.ci/run` 37 minutes on 8 cores
+(255 CPU minutes); each calibration run took 10 to 15 minutes of a loaded
+core (4.5 to 8 for its logic deck and 5 to 7 for its DC-point deck). The
+test line was "137 passed, 0 failed". The earlier CI runs of f4bb059 and
+c94d629, before the last changes to the benches' shared code and the model's
+solver, gave the same value for every row.
 
 Four rows are not met and stand in signoff/pending with their best figures:
 output_sum (2.27 LSB at ff against 1 LSB), search_error (1.07 steps in one ff
