@@ -128,11 +128,12 @@ plots:
 		tclsh scripts/plots.tcl spectrum doc/sine_spectrum.png $(SPECTRUM) "$(SPECTRUM_LABEL)"; \
 	else echo "no SPECTRUM file given, so doc/sine_spectrum.png was not made"; fi
 
-# Every sign-off configuration, whole, with its run time
+# Every sign-off configuration, whole, with its wall and CPU time; the CPU
+# time counts every process that signoff ran
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-		begin=$$(date +%s); signoff run $$config || status=1; \
-		echo "$$config took $$(( $$(date +%s) - begin )) s"; done; exit $$status
+		/usr/bin/time -f "$$config took %e s wall, %U s user and %S s system CPU" \
+			signoff run $$config || status=1; done; exit $$status
 
 # Runs outside CI, recorded in doc/crossings.rst and doc/failures.rst
 

@@ -20,7 +20,7 @@ namespace eval schedule {
     variable start_time 600e-9
     variable codes {0 1023 511 512 255 768 63 64 959 960 341 682}
     variable code_cycles 4
-    variable code_first 3010e-9
+    variable code_first 3050e-9
 }
 
 proc schedule::rise {n} {

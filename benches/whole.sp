@@ -21,7 +21,7 @@ xnext_n outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1
 .control
 set num_threads=1
 save v(outp) v(outn) v(cal_done)
-tran 0.5n 3530n 0 2n
+tran 0.5n 3570n 0 2n
 let vdiff = v(outp) - v(outn)
 let vsum = v(outp) + v(outn)
 let done = v(cal_done)

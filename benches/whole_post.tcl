@@ -60,6 +60,27 @@ for {set n $first} {$n <= $last} {incr n} {
 }
 puts "output_sum_lsb = [format %.4f [expr {[measure::spread $sums] / abs($lsb / 2)}]]"
 
+# The sum's drift over the ten cycles after cal_done, before any code moves a
+# switch, and its largest step where a code change reaches the switches: the
+# drivers move at fall(m), between samples m and m + 1
+set changes {}
+set previous 0
+foreach event $events {
+    lassign $event t code
+    if {$code != $previous} {
+        set m [expr {round(([schedule::switch_time $t] - $schedule::first_rise) / $period - 0.5)}]
+        lappend changes [expr {$m + 1 - $first}]
+    }
+    set previous $code
+}
+if {[lindex $changes 0] < 10} {
+    puts stderr "whole: a code reaches the switches [lindex $changes 0] cycles after cal_done, inside the drift window"
+    exit 1
+}
+set drift [measure::spread [lrange $sums 0 9]]
+puts "sum_drift_lsb = [format %.4f [expr {$drift / abs($lsb / 2)}]]"
+puts "sum_step_lsb = [format %.4f [expr {[measure::largest_step $sums $changes] / abs($lsb / 2)}]]"
+
 # Output movement before calibration, after the bias has settled, sampled
 # like the output sum once a cycle just before the drivers move
 set before {}

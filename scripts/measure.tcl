@@ -217,6 +217,27 @@ proc measure::spread {numbers} {
     return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
 }
 
+# Largest move between neighbouring samples at the given indices: index i
+# compares sample i with sample i - 1, so the change lies between them
+proc measure::largest_step {samples indices} {
+    if {[llength $indices] == 0} {
+        error "measure: no steps to look at"
+    }
+    set largest 0.0
+    foreach i $indices {
+        if {![string is integer -strict $i] || $i < 1 || $i >= [llength $samples]} {
+            error "measure: no step at sample '$i' of [llength $samples]"
+        }
+        set before [lindex $samples [expr {$i - 1}]]
+        set after [lindex $samples $i]
+        if {![string is double -strict $before] || ![string is double -strict $after]} {
+            error "measure: '$before' or '$after' is not a number"
+        }
+        set largest [expr {max($largest, abs(double($after) - $before))}]
+    }
+    return $largest
+}
+
 # Dynamic figures
 
 # Time from t_start until the waveform stays within band of final, up to t_end.

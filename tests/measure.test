@@ -207,6 +207,35 @@ test spread-order "spread is the same in both orders" -body {
     list [measure::spread {0.2 -0.3 0.9}] [measure::spread {0.9 0.2 -0.3}]
 } -result {1.2 1.2}
 
+# A sum that creeps by 0.1 a sample and jumps by 2 and by -3 at two changes
+test step-known "the largest step at the changes, not the creep" -body {
+    measure::largest_step {0.0 0.1 2.1 2.2 -0.8 -0.7} {2 4}
+} -result 3.0
+
+test step-order "unequal steps in both orders give the larger" -body {
+    list [measure::largest_step {0.0 1.0 1.0 -2.0} {1 3}] [measure::largest_step {0.0 -3.0 -3.0 -2.0} {1 3}]
+} -result {3.0 3.0}
+
+test step-sign "a falling step counts by its size" -body {
+    measure::largest_step {1.0 0.25} {1}
+} -result 0.75
+
+test step-first "a step before the first sample is refused" -body {
+    measure::largest_step {0 1 2} {0}
+} -returnCodes error -match glob -result "measure: no step at sample*"
+
+test step-past "a step past the last sample is refused" -body {
+    measure::largest_step {0 1 2} {3}
+} -returnCodes error -match glob -result "measure: no step at sample*"
+
+test step-garbled "a garbled sample is refused" -body {
+    measure::largest_step {0 nan? 2} {1}
+} -returnCodes error -match glob -result "measure: * is not a number"
+
+test step-none "no changes to look at is refused" -body {
+    measure::largest_step {0 1 2} {}
+} -returnCodes error -result "measure: no steps to look at"
+
 test worst-empty "an empty list has no worst" -body {
     measure::worst {}
 } -returnCodes error -match glob -result "measure: *"
