@@ -145,3 +145,31 @@ puts $f [join $tail \n]
 puts $f ".ends unit_array"
 close $f
 puts "[llength $devices] devices ($extra not in the schematic), [llength $tail] other elements"
+
+# wiring capacitance of each cell's s and d nets, to every other net
+set wiring [dict create]
+for {set i 0} {$i < 15} {incr i} {
+    dict set wiring s$i 0
+    dict set wiring d$i 0
+}
+foreach card $tail {
+    if {![string match {[cC]*} [lindex $card 0]]} {
+        continue
+    }
+    lassign $card name a b farads
+    foreach net [list $a $b] {
+        if {[dict exists $wiring $net]} {
+            dict set wiring $net [expr {[dict get $wiring $net] + [value $farads]}]
+        }
+    }
+}
+foreach kind {s d} {
+    set line {}
+    set most 0
+    for {set i 0} {$i < 15} {incr i} {
+        set farads [dict get $wiring $kind$i]
+        lappend line [format %.1f [expr {$farads * 1e15}]]
+        set most [expr {max($most, $farads)}]
+    }
+    puts "$kind wiring (fF), cells 0 to 14: [join $line { }]; largest [format %.1f [expr {$most * 1e15}]]"
+}

@@ -3,16 +3,17 @@
 # from the project's root; writes build/layout/unit_array.mag and .gds and
 # prints the DRC count and the area.
 #
-# Each of the 15 cells has 60 source units (pfet_01v8 0.42/1.5) in four
-# segments of 15. A segment is a tile: a source strip of 15 fingers and, beside
-# it, a cascode strip of 15 fingers (pfet_01v8_lvt 1.68/2). Tiles stand in 4 rows
-# of 15 columns; cell c has column c in rows 0 and 2 and column 14-c in rows 1
-# and 3, so the four segments of every cell are point symmetric about the
-# array's centre and a linear gradient in x or y cancels. Each column has a
-# routing channel on its right with the s and d tracks of its two cells (m3),
-# which run down to the bottom edge, where m2 links join a cell's two columns.
-# The quarter-LSB devices (0.42/6) sit in a row under the tiles, and dummy
-# tiles tied to vdd ring the array.
+# Each cell's 60 source units (pfet_01v8 1.0/1.0) are four segments of 15
+# fingers. Segments stand in 4 rows of 15 columns: cell c has column c in rows
+# 0 and 2 and column 14-c in rows 1 and 3, so its four segments are point
+# symmetric about the array's centre and a linear gradient in x or y cancels.
+# Each column has a channel on its right with the s tracks (m3) of its two
+# cells. The tracks run down to the bottom edge, which faces the switches;
+# there m2 links join a cell's two tracks, and each cell has its one cascode
+# (pfet_01v8_lvt, 8 fingers of 4/0.5) under its own column, so the long
+# wiring is all on s and each d stays a few micrometres long. The quarter-LSB
+# devices (1.0/4.0) sit in a row under the segments, and dummy units tied to
+# vdd ring the sources.
 
 set out build/layout
 file mkdir $out
@@ -23,11 +24,10 @@ load unit_array
 snap internal
 
 # geometry, in um
-set P 2.5                       ;# finger pitch of both strips
 set NF 15                       ;# units in a segment
 set columns 15
-set colpitch 9.7                ;# tile plus its channel
-set trackpitch 1.0              ;# m3 tracks, 0.4 wide, far apart to keep d off s
+set colpitch 6.2                ;# set by the cascode and its two buses
+set trackpitch 1.0              ;# m3 s tracks, 0.4 wide
 
 # port order of the schematic
 set order {vdd vbp vbc}
@@ -79,73 +79,41 @@ proc strip {gate x1 x2 y n l sd px1 px2} {
     return $centres
 }
 
-# tile-local x positions: source diffusion at 0, cascode beside it. The cascode's gate bar lies between the strips, under the s straps, so no d
-# strap crosses the vbc poly that all cells share.
-set xs {0 0.42}             ;# source diffusion
-set xc {1.56 3.24}          ;# cascode diffusion
+# tile-local x positions of a source column
+set xs {0 1.0}              ;# source diffusion
 set tap {-1.60 -1.20}       ;# n-tap under the vdd line
 set vddline {-1.16 -0.87}   ;# m1, the whole column
-set sbus {0.77 1.07}        ;# m1 between the strips
-set dbus {3.44 3.73}        ;# m1 right of the cascode
-set sbar {-0.60 -0.30}      ;# poly bars joining the gates
-set cbar {0.87 1.17}
-set track0 4.26             ;# first track of the channel
+set sbus {1.35 1.65}        ;# m1 right of the strip
+set sbar {-0.60 -0.30}      ;# poly bar joining the gates
+set track0 2.2              ;# first track of the channel
 
-# the strips of one tile; kind is unit, dummy or quarter; returns the centres
-proc strips {kind n} {
-    global xs xc sbar cbar P
-    lassign $xs s1 s2
-    lassign $xc c1 c2
-    if {$kind eq "quarter"} {
-        set rows [strip pfet $s1 $s2 -0.25 1 6 1.0 [lindex $sbar 0] [expr {$s2 + 0.2}]]
-        column poly $sbar 0 [expr {[lindex $rows end] + 0.5}]
-        return $rows
-    }
-    set rows [strip pfet $s1 $s2 -0.25 $n 1.5 1.0 [lindex $sbar 0] [expr {$s2 + 0.2}]]
-    strip pfetlvt $c1 $c2 0 $n 2 0.5 [lindex $cbar 0] [expr {$c2 + 0.2}]
-    column poly $sbar 0 [expr {[lindex $rows end] + 0.5}]
-    column poly $cbar 0 [expr {[lindex $rows end] + 0.5}]
-    return $rows
-}
+# and of a cascode, under its cell's column
+set xc {0 4.0}              ;# cascode diffusion
+set cbus {-1.30 -1.00}      ;# m1, s side
+set dbus {4.30 4.60}        ;# m1, d side, down to the pin
 
 # diffusion contacts and li straps of the region centred on y; which says
-# what the strap joins: vdd (source side), s (both strips), d (cascode side),
-# all (every region of a dummy, gates too)
+# what the strap joins: vdd, s, or all (every region of a dummy, gate too)
 proc strap {y which} {
-    global xs xc tap vddline sbus dbus sbar cbar
+    global xs tap vddline sbus sbar
     set y1 [expr {$y - 0.15}]
     set y2 [expr {$y + 0.15}]
     set xt [expr {[lindex $tap 0] + 0.2}]
     set xv [expr {([lindex $vddline 0] + [lindex $vddline 1]) / 2.0}]
     set cy1 [expr {$y - 0.085}]
     set cy2 [expr {$y + 0.085}]
+    rect pdc [expr {[lindex $xs 0] + 0.06}] $cy1 [expr {[lindex $xs 1] - 0.06}] $cy2
     if {$which in {vdd all}} {
         rect locali [lindex $tap 0] $y1 [expr {[lindex $xs 1] + 0.08}] $y2
         cut nsc $xt $y
         cut mcon $xv $y
-        rect pdc [expr {[lindex $xs 0] + 0.06}] $cy1 [expr {[lindex $xs 1] - 0.06}] $cy2
     }
     if {$which eq "all"} {
-        rect locali [lindex $tap 0] $y1 [expr {[lindex $xc 1] + 0.08}] $y2
-        rect pdc [expr {[lindex $xc 0] + 0.06}] $cy1 [expr {[lindex $xc 1] - 0.06}] $cy2
         cut pc [expr {([lindex $sbar 0] + [lindex $sbar 1]) / 2.0}] $y
-        cut pc [expr {([lindex $cbar 0] + [lindex $cbar 1]) / 2.0}] $y
     }
     if {$which eq "s"} {
-        rect locali [expr {[lindex $xs 0] - 0.08}] $y1 [expr {[lindex $xc 1] + 0.08}] $y2
-        rect pdc [expr {[lindex $xs 0] + 0.06}] $cy1 [expr {[lindex $xs 1] - 0.06}] $cy2
-        rect pdc [expr {[lindex $xc 0] + 0.06}] $cy1 [expr {[lindex $xc 1] - 0.06}] $cy2
-        cut mcon [expr {([lindex $sbus 0] + [lindex $sbus 1]) / 2.0}] $y
-    }
-    if {$which eq "qs"} {
         rect locali [expr {[lindex $xs 0] - 0.08}] $y1 [lindex $sbus 1] $y2
-        rect pdc [expr {[lindex $xs 0] + 0.06}] $cy1 [expr {[lindex $xs 1] - 0.06}] $cy2
         cut mcon [expr {([lindex $sbus 0] + [lindex $sbus 1]) / 2.0}] $y
-    }
-    if {$which eq "d"} {
-        rect locali [expr {[lindex $xc 0] - 0.08}] $y1 [lindex $dbus 1] $y2
-        rect pdc [expr {[lindex $xc 0] + 0.06}] $cy1 [expr {[lindex $xc 1] - 0.06}] $cy2
-        cut mcon [expr {([lindex $dbus 0] + [lindex $dbus 1]) / 2.0}] $y
     }
 }
 
@@ -162,14 +130,30 @@ proc gate_contact {bar ytop ytrunk} {
     rect via1 [expr {$xm - 0.13}] [expr {$ytrunk + 0.07}] [expr {$xm + 0.13}] [expr {$ytrunk + 0.33}]
 }
 
-# a tile at (x, y): kind unit with its cell's tracks, dummy (n fingers), or
-# quarter; the tile's top, where its gate contacts meet the trunks, is returned
-proc tile {x y kind n {strack ""} {dtrack ""}} {
-    global ox oy sbus dbus sbar cbar tap
+# an m2 stub from a bus (m1) at y to a track (m3) at tile-local x
+proc stub {bus y track} {
+    lassign $bus b1 b2
+    set xm [expr {($b1 + $b2) / 2.0}]
+    rect metal2 [expr {min($b1, $track)}] [expr {$y - 0.2}] [expr {max($b2, $track + 0.4)}] [expr {$y + 0.2}]
+    rect via1 [expr {$xm - 0.13}] [expr {$y - 0.13}] [expr {$xm + 0.13}] [expr {$y + 0.13}]
+    rect via2 [expr {$track + 0.06}] [expr {$y - 0.14}] [expr {$track + 0.34}] [expr {$y + 0.14}]
+}
+
+# a source tile at (x, y): kind unit (15 fingers, its cell's track), dummy
+# (n fingers) or quarter; the tile's top, where its gate contact meets the
+# vbp trunk, is returned
+proc tile {x y kind n {strack ""}} {
+    global ox oy xs sbus sbar tap
     set ox $x
     set oy $y
-    set rows [strips $kind $n]
+    lassign $xs s1 s2
+    if {$kind eq "quarter"} {
+        set rows [strip pfet $s1 $s2 -0.25 1 4.0 1.0 [lindex $sbar 0] [expr {$s2 + 0.2}]]
+    } else {
+        set rows [strip pfet $s1 $s2 -0.25 $n 1.0 0.6 [lindex $sbar 0] [expr {$s2 + 0.2}]]
+    }
     set top [expr {[lindex $rows end] + 0.5}]
+    column poly $sbar -0.25 $top
     column nsd $tap -0.25 $top
     switch $kind {
         dummy {
@@ -179,7 +163,7 @@ proc tile {x y kind n {strack ""} {dtrack ""}} {
         }
         quarter {
             strap [lindex $rows 0] vdd
-            strap [lindex $rows 1] qs
+            strap [lindex $rows 1] s
             column metal1 $sbus [expr {[lindex $rows 1] - 0.3}] [expr {[lindex $rows 1] + 0.3}]
             gate_contact $sbar $top [expr {$top + 0.85}]
             stub $sbus [lindex $rows 1] $strack
@@ -187,31 +171,46 @@ proc tile {x y kind n {strack ""} {dtrack ""}} {
         unit {
             set k 0
             foreach r $rows {
-                if {[incr k] % 2 == 1} {
-                    strap $r vdd
-                    strap $r d
-                } else {
-                    strap $r s
-                }
+                strap $r [expr {[incr k] % 2 == 1 ? "vdd" : "s"}]
             }
             column metal1 $sbus [expr {[lindex $rows 1] - 0.3}] [expr {[lindex $rows end] + 0.3}]
-            column metal1 $dbus [expr {[lindex $rows 0] - 0.3}] [expr {[lindex $rows end-1] + 0.3}]
             gate_contact $sbar $top [expr {$top + 0.85}]
-            gate_contact $cbar $top [expr {$top + 1.65}]
-            stub $sbus [expr {[lindex $rows 7] + 1.25}] $strack
-            stub $dbus [expr {[lindex $rows 8] + 1.25}] $dtrack
+            stub $sbus [expr {[lindex $rows 7] + 0.8}] $strack
         }
     }
     return [expr {$oy + $top}]
 }
 
-# an m2 stub from a bus (m1) at y to a track (m3) at tile-local x
-proc stub {bus y track} {
-    lassign $bus b1 b2
-    set xm [expr {($b1 + $b2) / 2.0}]
-    rect metal2 $b1 [expr {$y - 0.2}] [expr {$track + 0.4}] [expr {$y + 0.2}]
-    rect via1 [expr {$xm - 0.13}] [expr {$y - 0.13}] [expr {$xm + 0.13}] [expr {$y + 0.13}]
-    rect via2 [expr {$track + 0.06}] [expr {$y - 0.14}] [expr {$track + 0.34}] [expr {$y + 0.14}]
+# a cell's cascode at (x, y): 8 fingers with s at both ends, so that d has
+# the four inner regions; d leaves on m1 straight down to its pin at the
+# bottom edge, s on an m2 stub to the cell's track. Returns the top.
+proc cascode {x y cell strack} {
+    global ox oy xc cbus dbus sbar
+    set ox $x
+    set oy $y
+    lassign $xc c1 c2
+    set rows [strip pfetlvt $c1 $c2 0 8 0.5 0.5 [lindex $sbar 0] [expr {$c2 + 0.2}]]
+    set top [expr {[lindex $rows end] + 0.5}]
+    column poly $sbar 0 $top
+    set k 0
+    foreach r $rows {
+        set y1 [expr {$r - 0.15}]
+        set y2 [expr {$r + 0.15}]
+        rect pdc [expr {$c1 + 0.06}] [expr {$r - 0.085}] [expr {$c2 - 0.06}] [expr {$r + 0.085}]
+        if {[incr k] % 2 == 1} {
+            rect locali [lindex $cbus 0] $y1 [expr {$c2 + 0.08}] $y2
+            cut mcon [expr {([lindex $cbus 0] + [lindex $cbus 1]) / 2.0}] $r
+        } else {
+            rect locali [expr {$c1 - 0.08}] $y1 [lindex $dbus 1] $y2
+            cut mcon [expr {([lindex $dbus 0] + [lindex $dbus 1]) / 2.0}] $r
+        }
+    }
+    column metal1 $cbus [expr {[lindex $rows 0] - 0.3}] [expr {[lindex $rows end] + 0.3}]
+    column metal1 $dbus [expr {-$y}] [expr {[lindex $rows end-1] + 0.3}]
+    gate_contact $sbar $top [expr {$top + 0.85}]
+    stub $cbus [expr {[lindex $rows 4] + 0.5}] $strack
+    pin d$cell metal1 [expr {$x + [lindex $dbus 0]}] 0 [expr {$x + [lindex $dbus 1]}] 0.4
+    return [expr {$oy + $top}]
 }
 
 # placement: cell of the segment in row r (0 at the top) and column c
@@ -220,12 +219,10 @@ proc cell_at {r c} {
     expr {$r % 2 == 0 ? $c : $columns - 1 - $c}
 }
 
-# tracks in the channel right of column c: s of cell c and of 14-c, then d of
-# c and of 14-c, so that no cell's d track runs beside its own s track
-proc track_x {c cell net} {
+# tracks in the channel right of column c: cell c's own, then that of 14-c
+proc track_x {c cell} {
     global trackpitch track0
-    set j [expr {($net eq "s" ? 0 : 2) + ($cell != $c)}]
-    expr {$track0 + $j * $trackpitch}
+    expr {$track0 + ($cell != $c) * $trackpitch}
 }
 
 # columns: 0 is the left dummy column, 1..15 the cells' columns, 16 the right
@@ -236,7 +233,7 @@ proc col_x {col} {
 
 # one row of tiles with its bottom near y: kind unit (tile row r), quarter or
 # dummy in the cells' columns, dummies in the two outer ones; returns the
-# top of the cells' tiles, where their gate contacts meet the trunks
+# top of the cells' tiles, where their gate contacts meet the trunk
 proc tile_row {y kind n {r 0}} {
     global columns
     for {set col 0} {$col <= $columns + 1} {incr col} {
@@ -244,10 +241,9 @@ proc tile_row {y kind n {r 0}} {
         if {$kind eq "dummy" || $c < 0 || $c >= $columns} {
             set top [tile [col_x $col] $y dummy [expr {$kind eq "quarter" ? 3 : $n}]]
         } elseif {$kind eq "quarter"} {
-            set top [tile [col_x $col] $y quarter 1 [track_x $c $c s]]
+            set top [tile [col_x $col] $y quarter 1 [track_x $c $c]]
         } else {
-            set cell [cell_at $r $c]
-            set top [tile [col_x $col] $y unit $n [track_x $c $cell s] [track_x $c $cell d]]
+            set top [tile [col_x $col] $y unit $n [track_x $c [cell_at $r $c]]]
         }
         if {$col == 1} {
             set cells_top $top
@@ -256,27 +252,34 @@ proc tile_row {y kind n {r 0}} {
     return $cells_top
 }
 
-# rows, from the bottom: links, dummy row, quarter row, tile rows 3..0, dummy
-# row; the trunks run 0.85 and 1.65 um over the top of each row with contacts
-set nlinks 28
+# rows, from the bottom: cascodes with the vbc trunk over them, the s links,
+# a dummy row, the quarter row, tile rows 3..0 and a dummy row; each source
+# row's vbp trunk runs 0.85 um over its top
+set ycascode 1.0
+for {set c 0} {$c < $columns} {incr c} {
+    set ytrunk_c [cascode [col_x [expr {$c + 1}]] $ycascode $c [track_x $c $c]]
+}
+set ox 0
+set oy 0
+set nlinks 14
 set linkpitch 0.8
-set ylinks 1.0
+set ylinks [expr {$ytrunk_c + 2.0}]
 set ydummy [expr {$ylinks + $nlinks * $linkpitch + 1.25}]
 set y [expr {[tile_row $ydummy dummy 2] + 1.75}]
 set trunks [list [tile_row $y quarter 1]]
 for {set r 3} {$r >= 0} {incr r -1} {
-    lappend trunks [tile_row [expr {[lindex $trunks end] + 3.25}] unit $NF $r]
+    lappend trunks [tile_row [expr {[lindex $trunks end] + 2.5}] unit $NF $r]
 }
-set ytop [expr {[tile_row [expr {[lindex $trunks end] + 3.25}] dummy 2] + 0.5}]
+set ytop [expr {[tile_row [expr {[lindex $trunks end] + 2.5}] dummy 2] + 0.5}]
 set ox 0
 set oy 0
 
 # extent
 set xleft 0.0
-set xright [expr {[col_x [expr {$columns + 1}]] + 4.0}]
+set xright [expr {[col_x [expr {$columns + 1}]] + 2.5}]
 
-# one n-well over every tile
-rect nwell [expr {[col_x 0] - 1.9}] [expr {$ydummy - 0.55}] [expr {[col_x [expr {$columns + 1}]] + 3.5}] [expr {$ytop + 0.1}]
+# one n-well over every device
+rect nwell [expr {[col_x 0] - 1.9}] [expr {$ycascode - 0.5}] [expr {[col_x [expr {$columns + 1}]] + 2.0}] [expr {$ytop + 0.1}]
 
 # vdd: each column's m1 line, joined by an m2 rail over the top
 set yrail [expr {$ytop + 0.5}]
@@ -287,41 +290,39 @@ for {set col 0} {$col <= $columns + 1} {incr col} {
 }
 rect metal2 $xleft $yrail $xright [expr {$yrail + 1.0}]
 
-# vbp and vbc trunks (m2) over each row's top, joined by m3 spines on the left
+# vbp trunks (m2) over each source row and the vbc trunk over the cascodes,
+# each joined to an m3 spine on the left
 set xspine_p 0.3
 set xspine_c 1.0
 foreach t $trunks {
     rect metal2 $xspine_p [expr {$t + 0.85}] $xright [expr {$t + 1.25}]
-    rect metal2 $xspine_c [expr {$t + 1.65}] $xright [expr {$t + 2.05}]
     rect via2 [expr {$xspine_p + 0.06}] [expr {$t + 0.91}] [expr {$xspine_p + 0.34}] [expr {$t + 1.19}]
-    rect via2 [expr {$xspine_c + 0.06}] [expr {$t + 1.71}] [expr {$xspine_c + 0.34}] [expr {$t + 1.99}]
 }
 rect metal3 $xspine_p 0 [expr {$xspine_p + 0.4}] [expr {[lindex $trunks end] + 1.25}]
-rect metal3 $xspine_c 0 [expr {$xspine_c + 0.4}] [expr {[lindex $trunks end] + 2.05}]
+rect metal2 $xspine_c [expr {$ytrunk_c + 0.85}] $xright [expr {$ytrunk_c + 1.25}]
+rect via2 [expr {$xspine_c + 0.06}] [expr {$ytrunk_c + 0.91}] [expr {$xspine_c + 0.34}] [expr {$ytrunk_c + 1.19}]
+rect metal3 $xspine_c 0 [expr {$xspine_c + 0.4}] [expr {$ytrunk_c + 1.25}]
 
-# s and d tracks (m3) down each channel; a cell's track in column c reaches the
-# bottom edge, its track in column 14-c stops at the m2 link that joins the
-# two. The s links lie below the d links, so no d link runs beside an s link
-# but one.
+# s tracks (m3) down each channel: a cell's own track reaches the bottom edge
+# past its cascode's stub, its track in column 14-c stops at the m2 link that
+# joins the two
 set ytracks [expr {[lindex $trunks end] - 1.5}]
 set link 0
-foreach net {s d} {
-    for {set c 0} {$c < $columns} {incr c} {
-        set x0 [col_x [expr {$c + 1}]]
-        foreach cell [lsort -unique [list $c [expr {$columns - 1 - $c}]]] {
-            set x [expr {$x0 + [track_x $c $cell $net]}]
-            if {$cell == $c} {
-                rect metal3 $x 0 [expr {$x + 0.4}] $ytracks
-                pin $net$cell metal3 $x 0 [expr {$x + 0.4}] 0.4
-            } else {
-                set yl [expr {$ylinks + $link * $linkpitch}]
-                incr link
-                rect metal3 $x $yl [expr {$x + 0.4}] $ytracks
-                set xo [expr {[col_x [expr {$cell + 1}]] + [track_x $cell $cell $net]}]
-                rect metal2 [expr {min($x, $xo)}] $yl [expr {max($x, $xo) + 0.4}] [expr {$yl + 0.34}]
-                rect via2 [expr {$x + 0.06}] [expr {$yl + 0.03}] [expr {$x + 0.34}] [expr {$yl + 0.31}]
-                rect via2 [expr {$xo + 0.06}] [expr {$yl + 0.03}] [expr {$xo + 0.34}] [expr {$yl + 0.31}]
-            }
+for {set c 0} {$c < $columns} {incr c} {
+    set x0 [col_x [expr {$c + 1}]]
+    foreach cell [lsort -unique [list $c [expr {$columns - 1 - $c}]]] {
+        set x [expr {$x0 + [track_x $c $cell]}]
+        if {$cell == $c} {
+            rect metal3 $x 0 [expr {$x + 0.4}] $ytracks
+            pin s$cell metal3 $x 0 [expr {$x + 0.4}] 0.4
+        } else {
+            set yl [expr {$ylinks + $link * $linkpitch}]
+            incr link
+            rect metal3 $x $yl [expr {$x + 0.4}] $ytracks
+            set xo [expr {[col_x [expr {$cell + 1}]] + [track_x $cell $cell]}]
+            rect metal2 [expr {min($x, $xo)}] $yl [expr {max($x, $xo) + 0.4}] [expr {$yl + 0.34}]
+            rect via2 [expr {$x + 0.06}] [expr {$yl + 0.03}] [expr {$x + 0.34}] [expr {$yl + 0.31}]
+            rect via2 [expr {$xo + 0.06}] [expr {$yl + 0.03}] [expr {$xo + 0.34}] [expr {$yl + 0.31}]
         }
     }
 }

@@ -7,7 +7,7 @@ E {}
 T {Wide-swing cascode bias} -900 -520 0 0 0.5 0.5 {}
 T {iref sets three NMOS mirrors. vbp comes from a replica of 32 source units under a replica cascode, whose
 gate pin vbp_fb the core ties to vbp; that short loop is the only feedback in the block. vbc comes from a
-cascode diode at nine times the array's current density. About 131 uA in all, no resistor.} -900 -470 0 0 0.2 0.2 {}
+cascode diode at ten times the array's current density. About 131 uA in all, no resistor.} -900 -470 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -900 -380 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -900 -340 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -900 100 0 0 {name=p3 lab=en}
@@ -44,15 +44,13 @@ N -540 100 -500 100 {lab=vss}
 C {devices/lab_pin.sym} -500 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 N -540 130 -540 160 {lab=vss}
 C {devices/lab_pin.sym} -540 160 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {cascode diode, 4 x 1.68/1.2 at 80 uA:
-nine times the array cascode's
-current density, and four in
-parallel for a quarter of the
-impedance on vbc. Its extra Vsg
-leaves each source 0.34 V at -40 C
-and 0.46 V at 125 C (ss, 1.7 V),
-about 0.1 V over saturation} -560 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -60 0 0 {name=MCD model=pfet_01v8_lvt W=1.68 L=1.2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {cascode diode, 4/0.5 at 80 uA: ten
+times the array cascode's density. Its
+Vsg exceeds the cascode's by the source's
+Vsd, which tracks the source's vdsat:
+0.29 V at ss, -40 C to 0.45 V hot, at
+least 0.13 V over vdsat everywhere} -560 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -60 0 0 {name=MCD model=pfet_01v8_lvt W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -280 -90 -280 -120 {lab=vdd}
 C {devices/lab_pin.sym} -280 -120 0 0 {name=l8 sig_type=std_logic lab=vdd}
 N -280 -60 -240 -60 {lab=vdd}
@@ -64,11 +62,10 @@ C {devices/lab_pin.sym} -380 0 0 0 {name=l10 sig_type=std_logic lab=vbc}
 N -340 0 -280 0 {lab=vbc}
 N -280 -30 -280 0 {lab=vbc}
 N -280 0 -280 70 {lab=vbc}
-T {about 10 pF of gate on vbc: the
-cascode drains' dip at each switch
-crossing couples into vbc, and
-comes back through the source
-drains until the diode restores it} -250 -300 0 0 0.2 0.2 {}
+T {decoupling of vbc to vdd: a code
+change moves many cascode drains,
+whose kick on vbc comes back
+through the source drains} -250 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -180 -100 0 0 {name=MCB model=pfet_01v8_lvt W=10 L=10 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -240 -100 -200 -100 {lab=vbc}
 C {devices/lab_pin.sym} -240 -100 0 0 {name=l27 sig_type=std_logic lab=vbc}
@@ -100,7 +97,7 @@ N 20 130 20 180 {lab=fs}
 N 20 180 320 180 {lab=fs}
 T {replica of 32 source units;
 the core closes its gate on vbp} 460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -180 0 0 {name=MPR model=pfet_01v8 W=0.42 L=1.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -180 0 0 {name=MPR model=pfet_01v8 W=1.0 L=1.0 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 240 -180 280 -180 {lab=vbp_fb}
 C {devices/lab_pin.sym} 240 -180 0 0 {name=l14 sig_type=std_logic lab=vbp_fb}
 N 320 -210 320 -240 {lab=vdd}
@@ -108,10 +105,11 @@ C {devices/lab_pin.sym} 320 -240 0 0 {name=l15 sig_type=std_logic lab=vdd}
 N 320 -180 360 -180 {lab=vdd}
 C {devices/lab_pin.sym} 360 -180 0 1 {name=l16 sig_type=std_logic lab=vdd}
 N 320 -150 320 -90 {lab=xr}
-T {replica cascode, 32 units at the
-array's density: the replica source
-sees the array source's drain voltage} 460 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=MCR model=pfet_01v8_lvt W=1.68 L=2 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {replica cascode, half a unary
+cascode at the array's density: the
+replica source sees the array
+source's drain voltage} 460 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=MCR model=pfet_01v8_lvt W=4 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 240 -60 280 -60 {lab=vbc}
 C {devices/lab_pin.sym} 240 -60 0 0 {name=l17 sig_type=std_logic lab=vbc}
 N 320 -60 360 -60 {lab=vdd}

@@ -89,7 +89,9 @@ proc fet_at {x y model name nets size mult note} {
     lassign $size W L
     add "C {$kit/$model.sym} $x $y 0 0 {name=$name L=$L W=$W nf=1 mult=$mult $junctions model=$model spiceprefix=X}"
     pin_labels $x $y $model $nets
-    text [expr {$x + 110}] [expr {$y - 10}] $note
+    if {$note ne ""} {
+        text [expr {$x + 110}] [expr {$y - 10}] $note
+    }
 }
 
 proc slot {n columns width height} {
@@ -97,18 +99,32 @@ proc slot {n columns width height} {
 }
 
 proc tied_dummies {x y units} {
-    global source_unit cascode_unit
-    set tied {vdd vdd vdd vdd}
-    fet_at $x [expr {$y - 80}] pfet_01v8 MDS $tied $source_unit $units "edge dummies, all on vdd"
-    fet_at $x [expr {$y + 80}] pfet_01v8_lvt MDC $tied $cascode_unit $units "edge dummies, all on vdd"
+    global source_unit
+    fet_at $x $y pfet_01v8 MDS {vdd vdd vdd vdd} $source_unit $units "edge dummies, all on vdd"
 }
 
-# shared source sizes, W and L of one LSB
-set source_unit {0.42 1.5}
-set cascode_unit {1.68 2}
+# a string of units in series from vdd to drain, gates on vbp, the drain end
+# shortened to win back what body effect takes from the lower units
+proc unit_string {x y name drain units mult last note} {
+    global source_unit
+    set top vdd
+    for {set k 0} {$k < $units} {incr k} {
+        set bottom [expr {$k == $units - 1 ? $drain : "[string tolower $name]$k"}]
+        set size [expr {$k == $units - 1 ? [list [lindex $source_unit 0] $last] : $source_unit}]
+        fet_at $x [expr {$y + 80 * $k}] pfet_01v8 M${name}_$k [list $bottom vbp $top vdd] $size $mult \
+            [expr {$k == 0 ? $note : ""}]
+        set top $bottom
+    }
+}
+
+# Shared sizes. The source unit is 1.0/1.0: about 0.2 V vdsat at ss, 125 C,
+# against 0.35 V for the former 0.42/1.5, and 1 um2 a unit. The cascode is
+# one lvt device a cell of 8 fingers, 64 LSB at about 0.15 V overdrive.
+set source_unit {1.0 1.0}
+set cascode_finger {4 0.5}
 
 # unit_array
-set quarter {0.42 6}
+set quarter {1.0 4.0}
 set unary_units 60
 
 array_sheet unit_array "Unary sources, 15 cells of 60.25 LSB"
@@ -122,11 +138,11 @@ for {set i 0} {$i < 15} {incr i} {
 for {set i 0} {$i < 15} {incr i} {
     lassign [slot $i 3 1100 460] x y
     fet_at $x [expr {$y - 140}] pfet_01v8 MS$i [list s$i vbp vdd vdd] $source_unit $unary_units \
-        "60 LSB units, 38 um2 for 0.7% sigma"
+        "60 units, 60 um2, 1% sigma cold"
     fet_at $x $y pfet_01v8 MQ$i [list s$i vbp vdd vdd] $quarter 1 \
         "quarter LSB, four times the unit length"
-    fet_at $x [expr {$y + 140}] pfet_01v8_lvt MC$i [list d$i vbc s$i vdd] $cascode_unit $unary_units \
-        "long lvt cascode for Rout, binary density"
+    fet_at $x [expr {$y + 140}] pfet_01v8_lvt MC$i [list d$i vbc s$i vdd] $cascode_finger 8 \
+        "32/0.5 cascode, short d at the switch edge"
 }
 # the drawn array's ring: two dummy columns and a dummy row above and below
 tied_dummies {*}[slot 15 3 1100 460] 194
@@ -139,18 +155,27 @@ for {set k 0} {$k < 6} {incr k} {
     side_pins opin b$k
     lappend binary_cells b$k [expr {1 << $k}]
 }
-side_pins opin ref
-lappend binary_cells ref 1
 
+# cascodes at the unary cells' density, 0.5 um of width a LSB
 set n 0
 foreach {net units} $binary_cells {
     lassign [slot $n 4 900 420] x y
     set noun [expr {$units > 1 ? "units" : "unit"}]
     fet_at $x [expr {$y - 80}] pfet_01v8 MS$n [list x$n vbp vdd vdd] $source_unit $units \
         "$units LSB $noun, ratio by unit count"
-    fet_at $x [expr {$y + 80}] pfet_01v8_lvt MC$n [list $net vbc x$n vdd] $cascode_unit $units \
+    set fingers [expr {$units >= 8 ? $units / 8 : 1}]
+    set width [expr {$units >= 8 ? [lindex $cascode_finger 0] : $units * 0.5}]
+    fet_at $x [expr {$y + 80}] pfet_01v8_lvt MC$n [list $net vbc x$n vdd] [list $width [lindex $cascode_finger 1]] $fingers \
         "cascode density as in the unary cells"
     incr n
 }
-tied_dummies {*}[slot 7 4 900 420] 8
+
+# The reference LSB is five strings of five units, so its sigma is a fifth of
+# one unit's (1.5% at -40 C) while its current stays one unit's.
+side_pins opin ref
+lassign [slot $n 4 900 420] x y
+unit_string $x [expr {$y - 240}] R xr 5 5 0.58 "1 LSB as 5 x 5 units, last at 0.58 um"
+fet_at $x [expr {$y + 240}] pfet_01v8_lvt MC$n [list ref vbc xr vdd] {0.5 0.5} 1 \
+    "cascode density as in the unary cells"
+tied_dummies {*}[slot 8 4 900 420] 8
 write_sheet
