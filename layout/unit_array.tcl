@@ -263,7 +263,8 @@ set ox 0
 set oy 0
 set nlinks 14
 set linkpitch 0.8
-set ylinks [expr {$ytrunk_c + 2.0}]
+set ytap [expr {$ytrunk_c + 1.8}]
+set ylinks [expr {$ytrunk_c + 3.0}]
 set ydummy [expr {$ylinks + $nlinks * $linkpitch + 1.25}]
 set y [expr {[tile_row $ydummy dummy 2] + 1.75}]
 set trunks [list [tile_row $y quarter 1]]
@@ -281,11 +282,21 @@ set xright [expr {[col_x [expr {$columns + 1}]] + 2.5}]
 # one n-well over every device
 rect nwell [expr {[col_x 0] - 1.9}] [expr {$ycascode - 0.5}] [expr {[col_x [expr {$columns + 1}]] + 2.0}] [expr {$ytop + 0.1}]
 
-# vdd: each column's m1 line, joined by an m2 rail over the top
+# n-tap row over the vbc trunk, within the latch-up distance of the cascodes
+set xtap1 [expr {[col_x 0] - 1.6}]
+set xtap2 [expr {[col_x [expr {$columns + 1}]] + 1.0}]
+rect nsd $xtap1 [expr {$ytap - 0.25}] $xtap2 [expr {$ytap + 0.25}]
+rect nsc [expr {$xtap1 + 0.12}] [expr {$ytap - 0.085}] [expr {$xtap2 - 0.12}] [expr {$ytap + 0.085}]
+rect locali $xtap1 [expr {$ytap - 0.15}] $xtap2 [expr {$ytap + 0.15}]
+rect mcon [expr {$xtap1 + 0.12}] [expr {$ytap - 0.085}] [expr {$xtap2 - 0.12}] [expr {$ytap + 0.085}]
+rect metal1 $xtap1 [expr {$ytap - 0.15}] $xtap2 [expr {$ytap + 0.15}]
+
+# vdd: each column's m1 line from the tap row up, joined by an m2 rail over
+# the top
 set yrail [expr {$ytop + 0.5}]
 for {set col 0} {$col <= $columns + 1} {incr col} {
     set x [col_x $col]
-    rect metal1 [expr {$x + [lindex $vddline 0]}] [expr {$ydummy - 0.4}] [expr {$x + [lindex $vddline 1]}] [expr {$yrail + 1.0}]
+    rect metal1 [expr {$x + [lindex $vddline 0]}] [expr {$ytap - 0.15}] [expr {$x + [lindex $vddline 1]}] [expr {$yrail + 1.0}]
     rect via1 [expr {$x - 1.145}] [expr {$yrail + 0.37}] [expr {$x - 0.885}] [expr {$yrail + 0.63}]
 }
 rect metal2 $xleft $yrail $xright [expr {$yrail + 1.0}]
