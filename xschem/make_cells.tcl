@@ -117,9 +117,9 @@ proc unit_string {x y name drain units mult last note} {
     }
 }
 
-# Shared sizes. The source unit is 1.0/1.0: about 0.2 V vdsat at ss, 125 C,
-# against 0.35 V for the former 0.42/1.5, and 1 um2 a unit. The cascode is
-# one lvt device a cell of 8 fingers, 64 LSB at about 0.15 V overdrive.
+# Shared sizes. The source unit is 1.0/1.0, with about 0.2 V of vdsat at ss,
+# 125 C, which the wide-swing bias holds with 0.29 to 0.45 V across it. The
+# cascode is one lvt device a cell, 8 fingers of 4/0.5.
 set source_unit {1.0 1.0}
 set cascode_finger {4 0.5}
 
@@ -142,7 +142,7 @@ for {set i 0} {$i < 15} {incr i} {
     fet_at $x $y pfet_01v8 MQ$i [list s$i vbp vdd vdd] $quarter 1 \
         "quarter LSB, four times the unit length"
     fet_at $x [expr {$y + 140}] pfet_01v8_lvt MC$i [list d$i vbc s$i vdd] $cascode_finger 8 \
-        "32/0.5 cascode, short d at the switch edge"
+        "8 x 4/0.5 lvt, low overdrive, 16 um2 on vbc"
 }
 # the drawn array's ring: two dummy columns and a dummy row above and below
 tied_dummies {*}[slot 15 3 1100 460] 194
