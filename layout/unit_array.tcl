@@ -10,7 +10,7 @@
 # Each column has a channel on its right with the s tracks (m3) of its two
 # cells. The tracks run down to the bottom edge, which faces the switches;
 # there m2 links join a cell's two tracks, and each cell has its one cascode
-# (pfet_01v8_lvt, 8 fingers of 4/0.5) under its own column, so the long
+# (pfet_01v8_lvt, 16 fingers of 4/1.0) under its own column, so the long
 # wiring is all on s and each d stays a few micrometres long. The quarter-LSB
 # devices (1.0/4.0) sit in a row under the segments, and dummy units tied to
 # vdd ring the sources.
@@ -181,15 +181,16 @@ proc tile {x y kind n {strack ""}} {
     return [expr {$oy + $top}]
 }
 
-# a cell's cascode at (x, y): 8 fingers with s at both ends, so that d has
-# the four inner regions; d leaves on m1 straight down to its pin at the
-# bottom edge, s on an m2 stub to the cell's track. Returns the top.
+# a cell's cascode at (x, y): 16 fingers with s at both ends, so that d has
+# the eight inner regions; d leaves on m1 straight down, over the lower tap
+# row on m2 to its pin at the bottom edge, and s on an m2 stub to the cell's
+# track. Returns the top.
 proc cascode {x y cell strack} {
     global ox oy xc cbus dbus sbar
     set ox $x
     set oy $y
     lassign $xc c1 c2
-    set rows [strip pfetlvt $c1 $c2 0 8 0.5 0.5 [lindex $sbar 0] [expr {$c2 + 0.2}]]
+    set rows [strip pfetlvt $c1 $c2 0 16 1.0 0.5 [lindex $sbar 0] [expr {$c2 + 0.2}]]
     set top [expr {[lindex $rows end] + 0.5}]
     column poly $sbar 0 $top
     set k 0
@@ -206,10 +207,13 @@ proc cascode {x y cell strack} {
         }
     }
     column metal1 $cbus [expr {[lindex $rows 0] - 0.3}] [expr {[lindex $rows end] + 0.3}]
-    column metal1 $dbus [expr {-$y}] [expr {[lindex $rows end-1] + 0.3}]
+    column metal1 $dbus -0.7 [expr {[lindex $rows end-1] + 0.3}]
+    set xm [expr {([lindex $dbus 0] + [lindex $dbus 1]) / 2.0}]
+    rect via1 [expr {$xm - 0.13}] -0.63 [expr {$xm + 0.13}] -0.37
+    column metal2 $dbus [expr {-$y}] -0.3
     gate_contact $sbar $top [expr {$top + 0.85}]
-    stub $cbus [expr {[lindex $rows 4] + 0.5}] $strack
-    pin d$cell metal1 [expr {$x + [lindex $dbus 0]}] 0 [expr {$x + [lindex $dbus 1]}] 0.4
+    stub $cbus [expr {[lindex $rows 8] + 0.75}] $strack
+    pin d$cell metal2 [expr {$x + [lindex $dbus 0]}] 0 [expr {$x + [lindex $dbus 1]}] 0.4
     return [expr {$oy + $top}]
 }
 
@@ -255,7 +259,8 @@ proc tile_row {y kind n {r 0}} {
 # rows, from the bottom: cascodes with the vbc trunk over them, the s links,
 # a dummy row, the quarter row, tile rows 3..0 and a dummy row; each source
 # row's vbp trunk runs 0.85 um over its top
-set ycascode 1.0
+set ytap_low 0.9
+set ycascode 2.0
 for {set c 0} {$c < $columns} {incr c} {
     set ytrunk_c [cascode [col_x [expr {$c + 1}]] $ycascode $c [track_x $c $c]]
 }
@@ -280,23 +285,27 @@ set xleft 0.0
 set xright [expr {[col_x [expr {$columns + 1}]] + 2.5}]
 
 # one n-well over every device
-rect nwell [expr {[col_x 0] - 1.9}] [expr {$ycascode - 0.5}] [expr {[col_x [expr {$columns + 1}]] + 2.0}] [expr {$ytop + 0.1}]
+rect nwell [expr {[col_x 0] - 1.9}] [expr {$ytap_low - 0.6}] [expr {[col_x [expr {$columns + 1}]] + 2.0}] [expr {$ytop + 0.1}]
 
-# n-tap row over the vbc trunk, within the latch-up distance of the cascodes
+# n-tap rows under and over the cascodes, within the latch-up distance of
+# every cascode finger
 set xtap1 [expr {[col_x 0] - 1.6}]
 set xtap2 [expr {[col_x [expr {$columns + 1}]] + 1.0}]
-rect nsd $xtap1 [expr {$ytap - 0.25}] $xtap2 [expr {$ytap + 0.25}]
-rect nsc [expr {$xtap1 + 0.12}] [expr {$ytap - 0.085}] [expr {$xtap2 - 0.12}] [expr {$ytap + 0.085}]
-rect locali $xtap1 [expr {$ytap - 0.15}] $xtap2 [expr {$ytap + 0.15}]
-rect mcon [expr {$xtap1 + 0.12}] [expr {$ytap - 0.085}] [expr {$xtap2 - 0.12}] [expr {$ytap + 0.085}]
-rect metal1 $xtap1 [expr {$ytap - 0.15}] $xtap2 [expr {$ytap + 0.15}]
+foreach yt [list $ytap_low $ytap] {
+    rect nsd $xtap1 [expr {$yt - 0.25}] $xtap2 [expr {$yt + 0.25}]
+    rect nsc [expr {$xtap1 + 0.12}] [expr {$yt - 0.085}] [expr {$xtap2 - 0.12}] [expr {$yt + 0.085}]
+    rect locali $xtap1 [expr {$yt - 0.15}] $xtap2 [expr {$yt + 0.15}]
+    rect mcon [expr {$xtap1 + 0.12}] [expr {$yt - 0.085}] [expr {$xtap2 - 0.12}] [expr {$yt + 0.085}]
+    rect metal1 $xtap1 [expr {$yt - 0.15}] $xtap2 [expr {$yt + 0.15}]
+}
 
-# vdd: each column's m1 line from the tap row up, joined by an m2 rail over
-# the top
+# vdd: each column's m1 line from the upper tap row up (the two dummy
+# columns' from the lower one), joined by an m2 rail over the top
 set yrail [expr {$ytop + 0.5}]
 for {set col 0} {$col <= $columns + 1} {incr col} {
     set x [col_x $col]
-    rect metal1 [expr {$x + [lindex $vddline 0]}] [expr {$ytap - 0.15}] [expr {$x + [lindex $vddline 1]}] [expr {$yrail + 1.0}]
+    set ybottom [expr {$col == 0 || $col == $columns + 1 ? $ytap_low : $ytap}]
+    rect metal1 [expr {$x + [lindex $vddline 0]}] [expr {$ybottom - 0.15}] [expr {$x + [lindex $vddline 1]}] [expr {$yrail + 1.0}]
     rect via1 [expr {$x - 1.145}] [expr {$yrail + 0.37}] [expr {$x - 0.885}] [expr {$yrail + 0.63}]
 }
 rect metal2 $xleft $yrail $xright [expr {$yrail + 1.0}]

@@ -7,7 +7,7 @@ E {}
 T {Wide-swing cascode bias} -900 -520 0 0 0.5 0.5 {}
 T {iref sets three NMOS mirrors. vbp comes from a replica of 32 source units under a replica cascode, whose
 gate pin vbp_fb the core ties to vbp; that short loop is the only feedback in the block. vbc comes from a
-cascode diode at ten times the array's current density. About 131 uA in all, no resistor.} -900 -470 0 0 0.2 0.2 {}
+cascode diode at 13 times the array's current density. About 131 uA in all, no resistor.} -900 -470 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -900 -380 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -900 -340 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -900 100 0 0 {name=p3 lab=en}
@@ -44,13 +44,14 @@ N -540 100 -500 100 {lab=vss}
 C {devices/lab_pin.sym} -500 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 N -540 130 -540 160 {lab=vss}
 C {devices/lab_pin.sym} -540 160 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {cascode diode, 4/0.5 at 80 uA: ten
+T {cascode diode, 6/1.0 at 80 uA: 13
 times the array cascode's density. Its
 Vsg exceeds the cascode's by the source's
 Vsd, which tracks the source's vdsat:
-0.29 V at ss, -40 C to 0.45 V hot, at
-least 0.13 V over vdsat everywhere} -560 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -60 0 0 {name=MCD model=pfet_01v8_lvt W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+0.33 V at ss, -40 C to 0.50 V hot, at
+least 0.18 V over vdsat, for the
+source's output resistance} -560 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -60 0 0 {name=MCD model=pfet_01v8_lvt W=6 L=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -280 -90 -280 -120 {lab=vdd}
 C {devices/lab_pin.sym} -280 -120 0 0 {name=l8 sig_type=std_logic lab=vdd}
 N -280 -60 -240 -60 {lab=vdd}
@@ -109,7 +110,7 @@ T {replica cascode, half a unary
 cascode at the array's density: the
 replica source sees the array
 source's drain voltage} 460 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=MCR model=pfet_01v8_lvt W=4 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=MCR model=pfet_01v8_lvt W=4 L=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 240 -60 280 -60 {lab=vbc}
 C {devices/lab_pin.sym} 240 -60 0 0 {name=l17 sig_type=std_logic lab=vbc}
 N 320 -60 360 -60 {lab=vdd}

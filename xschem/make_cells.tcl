@@ -118,10 +118,12 @@ proc unit_string {x y name drain units mult last note} {
 }
 
 # Shared sizes. The source unit is 1.0/1.0, with about 0.2 V of vdsat at ss,
-# 125 C, which the wide-swing bias holds with 0.29 to 0.45 V across it. The
-# cascode is one lvt device a cell, 8 fingers of 4/0.5.
+# 125 C, which the wide-swing bias holds with 0.33 to 0.50 V across it. The
+# cascode is one lvt device a cell, 16 fingers of 4/1.0: at 0.5 um the cell
+# alone gave 7 Mohm at ff, 125 C, too little once the switch leaves
+# saturation at the top of the swing.
 set source_unit {1.0 1.0}
-set cascode_finger {4 0.5}
+set cascode_finger {4 1.0}
 
 # unit_array
 set quarter {1.0 4.0}
@@ -141,8 +143,8 @@ for {set i 0} {$i < 15} {incr i} {
         "60 units, 60 um2, 1% sigma cold"
     fet_at $x $y pfet_01v8 MQ$i [list s$i vbp vdd vdd] $quarter 1 \
         "quarter LSB, four times the unit length"
-    fet_at $x [expr {$y + 140}] pfet_01v8_lvt MC$i [list d$i vbc s$i vdd] $cascode_finger 8 \
-        "8 x 4/0.5 lvt, low overdrive, 16 um2 on vbc"
+    fet_at $x [expr {$y + 140}] pfet_01v8_lvt MC$i [list d$i vbc s$i vdd] $cascode_finger 16 \
+        "16 x 4/1.0 lvt, low overdrive, 64 um2 on vbc"
 }
 # the drawn array's ring: two dummy columns and a dummy row above and below
 tied_dummies {*}[slot 15 3 1100 460] 194
@@ -156,15 +158,15 @@ for {set k 0} {$k < 6} {incr k} {
     lappend binary_cells b$k [expr {1 << $k}]
 }
 
-# cascodes at the unary cells' density, 0.5 um of width a LSB
+# cascodes at the unary cells' density, 1 um of width a LSB
 set n 0
 foreach {net units} $binary_cells {
     lassign [slot $n 4 900 420] x y
     set noun [expr {$units > 1 ? "units" : "unit"}]
     fet_at $x [expr {$y - 80}] pfet_01v8 MS$n [list x$n vbp vdd vdd] $source_unit $units \
         "$units LSB $noun, ratio by unit count"
-    set fingers [expr {$units >= 8 ? $units / 8 : 1}]
-    set width [expr {$units >= 8 ? [lindex $cascode_finger 0] : $units * 0.5}]
+    set fingers [expr {$units >= 4 ? $units / 4 : 1}]
+    set width [expr {$units >= 4 ? [lindex $cascode_finger 0] : $units * 1.0}]
     fet_at $x [expr {$y + 80}] pfet_01v8_lvt MC$n [list $net vbc x$n vdd] [list $width [lindex $cascode_finger 1]] $fingers \
         "cascode density as in the unary cells"
     incr n
@@ -175,7 +177,7 @@ foreach {net units} $binary_cells {
 side_pins opin ref
 lassign [slot $n 4 900 420] x y
 unit_string $x [expr {$y - 240}] R xr 5 5 0.58 "1 LSB as 5 x 5 units, last at 0.58 um"
-fet_at $x [expr {$y + 240}] pfet_01v8_lvt MC$n [list ref vbc xr vdd] {0.5 0.5} 1 \
+fet_at $x [expr {$y + 240}] pfet_01v8_lvt MC$n [list ref vbc xr vdd] {1.0 1.0} 1 \
     "cascode density as in the unary cells"
 tied_dummies {*}[slot 8 4 900 420] 8
 write_sheet
