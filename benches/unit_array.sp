@@ -9,10 +9,10 @@
 .param icas = 12u
 
 vsup vdd 0 {vdd}
-xmpr x vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 mult=32 m=32
-xmcr vbp vbc x vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=32 m=32
+xmpr x vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1.0 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=32 m=32
+xmcr vbp vbc x vdd sky130_fd_pr__pfet_01v8_lvt L=1.0 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=8 m=8
 iref vbp 0 {iref}
-xmpc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2.8 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 mult=2 m=2
+xmpc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.0 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 mult=1 m=1
 icas vbc 0 {icas}
 
 xdut vdd vbp vbc s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14
