@@ -516,3 +516,44 @@ kadwell, 268 CPU minutes), with calibration runs of 706 to 865 s, and the CI
 run of 964c2af 37 minutes (2185 s, 255 CPU minutes), with calibration runs
 of 579 to 870 s.
 
+
+Unit cell rework: output resistance with a short cascode
+--------------------------------------------------------
+
+The source unit went from 0.42/1.5 to 1.0/1.0 (vdsat 0.21 V instead of
+0.35 V at ss, 1.7 V, 125 C) and the 60 cascode units of a cell became one
+compact lvt device at the switch edge. The first compact cascode, 32/0.5,
+left unary_rout at 13.9 Mohm at ff against 20 (model bench design run,
+switches still gated at vss). The switch was out of saturation at the top of
+the swing, so the cell alone had to hold the row, and it gave only about
+7 Mohm. A cascode of 16 fingers of 4/1.0 with a 6/1.0 diode gives the source
+more Vsd and the cell alone about 22 Mohm, and the row read 27.5 Mohm at ff
+in the same bench. The cascode puts 64 um2 of gate on vbc a cell, against
+about 200 um2 before.
+
+Unit cell rework: the cascode fault no longer failed
+----------------------------------------------------
+
+The planted fault was a standard-threshold cascode diode. With the new wide
+bias the cascodes stayed saturated up to d at 0.7 V at tt with it, so
+unary_rout would have passed. The fault is now the diode drawn with W and L
+swapped (1.0/6 instead of 6/1.0), an honest slip in a sheet, which drops
+unary_rout to 2.17 Mohm at tt (model bench run on a patched copy).
+
+Redrawn unit array: latch-up spacing
+------------------------------------
+
+The first redrawn array was clean in Magic's own DRC but failed the
+sign-off DRC's latch-up rule LU.3: 135 points of cascode diffusion lay more
+than 15 um from an n-tap. N-tap rows under and over the cascode row fixed it
+(``signoff run signoff/unit_array.toml``, DRC 0).
+
+Redrawn unit array: the array bench's replica
+---------------------------------------------
+
+The unit array's own bench still biased the array with a replica of the old
+0.42/1.5 unit and its cascode, so it ran the new cells at about 166 LSB
+each. cell_spread still passed because it is read against the array mean.
+With the replica of 32 new units and the 4/1.0 cascode the cells carry 61.2
+to 61.6 LSB and cell_spread read 1.42 LSB at worst (ss, sample 1) in
+``signoff run signoff/unit_array.toml`` at ef0741e with the bench fixed.
