@@ -3,8 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := unit_array binary_array trim_dac steer latch_driver clk_buf bias_gen \
-         comp_preamp comp_latch sense_pair out_load
+CELLS := unit_array binary_array trim_dac steer steer_bin latch_driver clk_buf bias_gen \
+         switch_rail comp_preamp comp_latch sense_pair out_load
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -117,22 +117,23 @@ set lines [list \
     "vrest_cal rest_cal 0 $calibration_level" \
     "" \
     "xbias vdd vss en iref vbp vbp vbc bias_gen" \
+    "xrail vdd vss iref en vsw rail_drive rail_drive switch_rail" \
     "xclock vdd vss clk ck clk_buf" \
     "xunits vdd vbp vbc [join [lmap i $unary_cells {string cat s$i}]] [join [lmap i $unary_cells {string cat d$i}]] unit_array" \
     "xbinary vdd vbp vbc b0 b1 b2 b3 b4 b5 ref binary_array" \
     "vref ref rest_cal 0" \
-    "xpedestal vdd vss ck ped_on vss pedb pedestal_off pedestal_cal latch_driver"]
+    "xpedestal vdd vss vss ck ped_on vss pedb pedestal_off pedestal_cal latch_driver"]
 foreach i $unary_cells {
     set bits [lmap b {0 1 2 3} {string cat trim [expr {4 * $i + $b}]}]
     lappend lines \
         "xtrim$i vdd vss vbp [join $bits { }] pedb s$i trim_dac" \
-        "xdriver$i vdd vss ck on vss gp$i gn$i gc$i latch_driver" \
+        "xdriver$i vdd vss vsw ck on vss gp$i gn$i gc$i latch_driver" \
         "xsteer$i vdd d$i gp$i gn$i gc$i unary$i rest_n rest_cal steer" \
         "vunary$i unary$i sweep 0"
 }
 for {set j 0} {$j < 6} {incr j} {
     lappend lines \
-        "xdriver_bin$j vdd vss ck on vss gpb$j gnb$j gcb$j latch_driver" \
+        "xdriver_bin$j vdd vss vsw ck on vss gpb$j gnb$j gcb$j latch_driver" \
         "xsteer_bin$j vdd b$j gpb$j gnb$j gcb$j binary$j rest_n rest_cal steer" \
         "vbinary$j binary$j sweep 0"
 }

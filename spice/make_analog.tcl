@@ -10,6 +10,11 @@ proc range {name count} {
     return $names
 }
 
+# The 1 to 8 LSB cells steer through switches an eighth of the unary size
+proc binary_steer {k} {
+    return [expr {$k < 4 ? "steer_bin" : "steer"}]
+}
+
 set ports [list vdd vss clk en iref outp outn \
     {*}[range d_unary 15] {*}[range d_bin 6] {*}[range cal_sel 15] cal_bin \
     {*}[range trim 60] ped_on comp_en comp_az comp_fire comp_out]
@@ -23,9 +28,11 @@ for {set first 7} {$first < [llength $ports]} {incr first 12} {
 }
 
 puts ""
-puts "* Bias and clock"
+puts "* Bias, switch rail and clock"
 # The replica's gate pin closes the vbp loop here, so the stability bench can open it
 puts "xbias vdd vss en iref vbp vbp vbc bias_gen"
+# The shunt's gate pin closes the rail's follower loop here, for the same reason
+puts "xrail vdd vss iref en vsw rail_drive rail_drive switch_rail"
 puts "xclock vdd vss clk ck clk_buf"
 
 puts ""
@@ -35,7 +42,8 @@ puts "xbinary vdd vbp vbc [join [range b 6] { }] cal_b binary_array"
 
 puts ""
 puts "* Trim DACs and the pedestal latch"
-puts "xpedestal vdd vss ck ped_on vss pedb pedestal_off pedestal_cal latch_driver"
+# The pedestal enable is a logic level for the trim DACs, so its driver pulls down to vss
+puts "xpedestal vdd vss vss ck ped_on vss pedb pedestal_off pedestal_cal latch_driver"
 for {set i 0} {$i < 15} {incr i} {
     set bits {}
     for {set b 0} {$b < 4} {incr b} {
@@ -47,24 +55,26 @@ for {set i 0} {$i < 15} {incr i} {
 puts ""
 puts "* Unary drivers and switches"
 for {set i 0} {$i < 15} {incr i} {
-    puts "xdriver$i vdd vss ck d_unary$i cal_sel$i gp$i gn$i gc$i latch_driver"
+    puts "xdriver$i vdd vss vsw ck d_unary$i cal_sel$i gp$i gn$i gc$i latch_driver"
     puts "xsteer$i vdd d$i gp$i gn$i gc$i outp outn cal_a steer"
 }
 
 puts ""
 puts "* Binary drivers and switches"
 for {set k 0} {$k < 6} {incr k} {
-    puts "xdriver_bin$k vdd vss ck d_bin$k cal_bin gpb$k gnb$k gcb$k latch_driver"
-    puts "xsteer_bin$k vdd b$k gpb$k gnb$k gcb$k outp outn cal_b steer"
+    puts "xdriver_bin$k vdd vss vsw ck d_bin$k cal_bin gpb$k gnb$k gcb$k latch_driver"
+    puts "xsteer_bin$k vdd b$k gpb$k gnb$k gcb$k outp outn cal_b [binary_steer $k]"
 }
 
 puts ""
-# Every drain of a dummy sits on cal_b, so three off cells give nine drains.
+# Every drain of a dummy sits on cal_b, so four off cells give twelve drains,
+# and with the two large and four small binary cal switches cal_b carries
+# about 14.5 unary cal drains against cal_a's 15.
 # Their common node goes to vss, not vdd: an lvt switch with its gate and
 # source both on vdd leaks microamps into cal_b when hot, which the search
 # takes for reference current.
 puts "* Off switches that give cal_b the drain load of cal_a's 15 cal switches"
-for {set j 0} {$j < 3} {incr j} {
+for {set j 0} {$j < 4} {incr j} {
     puts "xsteer_dummy$j vdd vss vdd vdd vdd cal_b cal_b cal_b steer"
 }
 
@@ -87,6 +97,7 @@ puts "cwire_cal_a cal_a vss 30f"
 puts "cwire_cal_b cal_b vss 30f"
 puts "cwire_ck ck vss 60f"
 puts "cwire_pedb pedb vss 30f"
+puts "cwire_vsw vsw vss 100f"
 
 puts ""
 puts ".ends kadwell_analog"

@@ -8,9 +8,10 @@ T {Crossing-point latched switch driver} -400 -420 0 0 0.5 0.5 {}
 T {ck is a short pulse after each falling clock edge. It writes d into the static latch q/qb and cal into the
 static latch c/cb, so a clock edge with unchanged inputs moves no output. gp and gn rise only once the other
 has fallen, so the pair crosses low and the two steering switches are never off together. cal high turns
-gp and gn off and gc on. The gate low level is vss.} -400 -370 0 0 0.2 0.2 {}
+gp and gn off and gc on. The latches run on vss, the three output pull-downs on vsw, the switch rail.} -400 -370 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -180 0 0 {name=p9 lab=vsw}
 C {devices/ipin.sym} -400 180 0 0 {name=p3 lab=ck}
 C {devices/ipin.sym} -400 -100 0 0 {name=p4 lab=d}
 C {devices/ipin.sym} -400 740 0 0 {name=p5 lab=cal}
@@ -115,8 +116,8 @@ C {devices/lab_pin.sym} 680 300 0 1 {name=l20 sig_type=std_logic lab=vss}
 N 640 330 640 360 {lab=vss}
 C {devices/lab_pin.sym} 640 360 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {gp stage: the 2/0.15 pull-down pair
-pulls a 12/0.7 switch gate down in
-0.2 ns; the 1.5/0.15 pull-up pair waits
+pulls a 36/0.35 switch gate down to
+vsw in 0.3 ns; the 1.5/0.15 pull-up pair waits
 for gn to fall, so gp rises late} 1000 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -220 0 0 {name=MGPX model=pfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -120 0 0 {name=MGPQ model=pfet_01v8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
@@ -154,8 +155,8 @@ N 840 0 880 0 {lab=gc}
 C {devices/lab_pin.sym} 840 0 0 0 {name=l30 sig_type=std_logic lab=gc}
 N 920 100 960 100 {lab=vss}
 C {devices/lab_pin.sym} 960 100 0 1 {name=l31 sig_type=std_logic lab=vss}
-N 920 130 920 160 {lab=vss}
-C {devices/lab_pin.sym} 920 160 0 0 {name=l32 sig_type=std_logic lab=vss}
+N 920 130 920 160 {lab=vsw}
+C {devices/lab_pin.sym} 920 160 0 0 {name=l32 sig_type=std_logic lab=vsw}
 T {cal pull-up, slow is fine} 1100 -30 0 0 0.2 0.2 {}
 T {gc device next to gp, latch device
 next to vss, so the ck kick on q
@@ -203,8 +204,8 @@ N 840 480 880 480 {lab=gc}
 C {devices/lab_pin.sym} 840 480 0 0 {name=l41 sig_type=std_logic lab=gc}
 N 920 580 960 580 {lab=vss}
 C {devices/lab_pin.sym} 960 580 0 1 {name=l42 sig_type=std_logic lab=vss}
-N 920 610 920 640 {lab=vss}
-C {devices/lab_pin.sym} 920 640 0 0 {name=l43 sig_type=std_logic lab=vss}
+N 920 610 920 640 {lab=vsw}
+C {devices/lab_pin.sym} 920 640 0 0 {name=l43 sig_type=std_logic lab=vsw}
 T {writes c low
 when cal is low} -330 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 640 0 0 {name=MPASS model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
@@ -293,8 +294,12 @@ N 580 570 580 600 {lab=gc}
 N 580 600 580 630 {lab=gc}
 N 580 660 620 660 {lab=vss}
 C {devices/lab_pin.sym} 620 660 0 1 {name=l118 sig_type=std_logic lab=vss}
-N 580 690 580 720 {lab=vss}
-C {devices/lab_pin.sym} 580 720 0 0 {name=l119 sig_type=std_logic lab=vss}
+N 580 690 580 720 {lab=vsw}
+C {devices/lab_pin.sym} 580 720 0 0 {name=l119 sig_type=std_logic lab=vsw}
 N 580 600 680 600 {lab=gc}
 N 680 600 680 760 {lab=gc}
 N 680 760 1300 760 {lab=gc}
+C {devices/lab_pin.sym} 200 60 0 0 {name=l120 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 340 120 0 0 {name=l121 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 160 600 0 0 {name=l122 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 300 780 0 1 {name=l123 sig_type=std_logic lab=cb}
