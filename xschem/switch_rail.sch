@@ -121,7 +121,7 @@ N -20 -100 80 -100 {lab=c}
 T {5 pF on c, so the follower's
 gate does not ride on the
 gate charge that vsw takes} -60 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MCC model=nfet_01v8 W=20 L=10 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MCC model=nfet_01v8 W=10 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -20 -100 -20 60 {lab=c}
 N 20 30 20 60 {lab=vss}
 N 20 60 20 90 {lab=vss}
@@ -183,7 +183,7 @@ N 620 200 660 200 {lab=vss}
 C {devices/lab_pin.sym} 660 200 0 1 {name=l33 sig_type=std_logic lab=vss}
 N 620 230 620 260 {lab=vss}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=CY model=cap_mim_m3_1 W=22.2 L=22.2 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=CY model=cap_mim_m3_1 W=22.2 L=22.2 MF=8 spiceprefix=X}
 N 720 170 720 140 {lab=y}
 N 720 140 620 140 {lab=y}
 N 720 230 720 260 {lab=vss}
