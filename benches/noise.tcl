@@ -49,7 +49,7 @@ proc read_file {path} {
 proc cells {} {
     global root
     set paths [list [file join $root build layout unit_array_merged.spice]]
-    foreach cell {binary_array trim_dac steer bias_gen comp_preamp comp_latch sense_pair out_load} {
+    foreach cell {binary_array trim_dac steer steer_bin bias_gen comp_preamp comp_latch sense_pair out_load} {
         lappend paths [file join $root build spice $cell.spice]
     }
     set text ""
@@ -171,9 +171,9 @@ proc sense_body {} {
         lappend lines "xsteer$i vdd d$i vdd vss vdd outp outn cal_a steer"
     }
     for {set k 0} {$k < 6} {incr k} {
-        lappend lines "xsteer_bin$k vdd b$k vdd vdd vss outp outn cal_b steer"
+        lappend lines "xsteer_bin$k vdd b$k vdd vdd vss outp outn cal_b [expr {$k < 4 ? "steer_bin" : "steer"}]"
     }
-    for {set j 0} {$j < 3} {incr j} {
+    for {set j 0} {$j < 4} {incr j} {
         lappend lines "xsteer_dummy$j vdd vss vdd vdd vdd cal_b cal_b cal_b steer"
     }
     lappend lines \

@@ -9,11 +9,12 @@
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.vsw)
 tran 0.05n 940n 450n 0.1n
 let vdiff = v(outp) - v(outn)
+let vsw = v(xdut.vsw)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt vdiff
+wrdata settle.txt vdiff vsw
 .endc
 .end

@@ -8,6 +8,7 @@ source [file join $root benches schedule.tcl]
 set table [measure::read_table [file join $env(SIGNOFF_DIR) settle.txt]]
 set times [measure::column $table time]
 set vdiff [measure::column $table vdiff]
+set vsw [measure::column $table vsw]
 set hold [expr {$schedule::settle_cycles * $schedule::period}]
 
 # Each step runs from the falling clock edge that latches it to the next one
@@ -28,6 +29,9 @@ set lsb [expr {abs([measure::endpoint_lsb $levels])}]
 set fullscale {}
 set carry {}
 set glitch {}
+set rail_steps {}
+set rail_tails {}
+set rail_slopes {}
 foreach step $steps {
     lassign $step from to begin end final
     if {$from eq ""} {
@@ -36,6 +40,22 @@ foreach step $steps {
     set time [measure::settle_time $times $vdiff $begin [expr {$end - 0.5e-9}] $final [expr {0.5 * $lsb}]]
     if {abs($to - $from) == 1023} {
         lappend fullscale $time
+
+        # The switch rail at the step: its jump, what is left of it 6 ns
+        # after the edge, and its steepest slope from then on, which every
+        # on cell's cascode drain follows
+        set rail_final [measure::window_mean $times $vsw [expr {$end - 4.5e-9}] [expr {$end - 0.5e-9}]]
+        set tail_begin [expr {$begin + 6e-9}]
+        lappend rail_steps [measure::peak_deviation $times $vsw $begin $tail_begin $rail_final]
+        lappend rail_tails [measure::peak_deviation $times $vsw $tail_begin [expr {$end - 0.5e-9}] $rail_final]
+        set slope 0
+        set previous [measure::sample $times $vsw $tail_begin]
+        for {set t [expr {$tail_begin + 0.2e-9}]} {$t < $end - 0.5e-9} {set t [expr {$t + 0.2e-9}]} {
+            set level [measure::sample $times $vsw $t]
+            set slope [expr {max($slope, abs($level - $previous) / 0.2e-9)}]
+            set previous $level
+        }
+        lappend rail_slopes $slope
     } elseif {[lsort [list $from $to]] eq {511 512}} {
         lappend carry $time
         set period_end [expr {$begin + $schedule::period}]
@@ -68,6 +88,10 @@ dict for {code peaks} $feedthrough {
 puts "settle_fullscale_ns = [format %.3f [expr {[lindex [lsort -real $fullscale] end] * 1e9}]]"
 puts "settle_midscale_ns = [format %.3f [expr {[lindex [lsort -real $carry] end] * 1e9}]]"
 puts "glitch_pvs = [format %.3f [expr {[lindex [lsort -real $glitch] end] * 1e12}]]"
+puts "vsw_mv = [format %.1f [expr {[measure::sample $times $vsw [schedule::fall $schedule::settle_first]] * 1e3}]]"
+puts "vsw_step_mv = [format %.2f [expr {[lindex [lsort -real $rail_steps] end] * 1e3}]]"
+puts "vsw_tail_mv = [format %.3f [expr {[lindex [lsort -real $rail_tails] end] * 1e3}]]"
+puts "vsw_tail_slope_mv_per_ns = [format %.4f [expr {[lindex [lsort -real $rail_slopes] end] * 1e-6}]]"
 set zero [lindex [lsort -real [dict get $feedthrough 0]] end]
 set full [lindex [lsort -real [dict get $feedthrough 1023]] end]
 puts "feedthrough_zero_lsb = [format %.3f $zero]"

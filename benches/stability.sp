@@ -1,4 +1,5 @@
-* Kadwell bias stability: loop gain of the bias generator's replica loop
+* Kadwell bias stability: loop gain of the bias generator's replica loop and
+* of the switch rail's follower loop
 
 * Supply, enable and reference current
 vsupply vdd 0 {vdd}
@@ -15,6 +16,19 @@ xbias vdd vss en iref vbp vbp_fb vbc bias_gen
 lbreak vbp vbp_fb 1e9
 cinject vbp_fb test 1e3
 vtest test 0 dc 0 ac 1
+
+* The rail's shunt gate is opened the same way. A copy of the shunt's gate
+* stays on the drive node, and the on switches' gates with the drivers'
+* junctions hang on vsw (estimate).
+xrail vdd vss iref en vsw drive drive_fb switch_rail
+lbreak_rail drive drive_fb 1e9
+cinject_rail drive_fb test_rail 1e3
+vtest_rail test_rail 0 dc 0 ac 1
+xshunt_gate vsw_copy drive vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vshunt_drain vsw_copy 0 0.3
+cgates vsw vss 1.2p
 
 * What the core hangs on vbp and vbc: every source, trim DAC and cascode gate,
 * the replica gate that the opened pin takes off vbp, and the wire
@@ -59,10 +73,10 @@ xsteer11 vdd d11 vdd vss vdd outp outn cal_a steer
 xsteer12 vdd d12 vdd vss vdd outp outn cal_a steer
 xsteer13 vdd d13 vdd vss vdd outp outn cal_a steer
 xsteer14 vdd d14 vdd vss vdd outp outn cal_a steer
-xsteer_bin0 vdd b0 vdd vss vdd outp outn cal_b steer
-xsteer_bin1 vdd b1 vdd vss vdd outp outn cal_b steer
-xsteer_bin2 vdd b2 vdd vss vdd outp outn cal_b steer
-xsteer_bin3 vdd b3 vdd vss vdd outp outn cal_b steer
+xsteer_bin0 vdd b0 vdd vss vdd outp outn cal_b steer_bin
+xsteer_bin1 vdd b1 vdd vss vdd outp outn cal_b steer_bin
+xsteer_bin2 vdd b2 vdd vss vdd outp outn cal_b steer_bin
+xsteer_bin3 vdd b3 vdd vss vdd outp outn cal_b steer_bin
 xsteer_bin4 vdd b4 vdd vss vdd outp outn cal_b steer
 xsteer_bin5 vdd b5 vdd vss vdd outp outn cal_b steer
 xload_p outp vss out_load
@@ -71,7 +85,10 @@ xsense cal_a cal_b vss sense_pair
 
 .control
 set num_threads=1
-save v(vbp) v(vbp_fb)
+save v(vbp) v(vbp_fb) v(drive) v(drive_fb)
+
+* Bias generator's replica loop, driven from vtest alone
+alter @vtest_rail[acmag] = 0
 ac dec 40 1 10g
 let loop = -v(vbp) / v(vbp_fb)
 let loop_db = db(loop)
@@ -83,6 +100,27 @@ let margin = 180 + unity_deg
 echo "loop_gain_db = $&dc_gain_db"
 let unity_mhz = unity_hz / 1e6
 echo "unity_gain_mhz = $&unity_mhz"
-echo "phase_margin_deg = $&margin"
+echo "bias_margin_deg = $&margin"
+
+* Rail's follower loop, driven from vtest_rail alone
+alter @vtest[acmag] = 0
+alter @vtest_rail[acmag] = 1
+ac dec 40 1 10g
+let rail = -v(drive) / v(drive_fb)
+let rail_db = db(rail)
+let rail_deg = 180 / pi * cph(rail)
+meas ac rail_gain_db find rail_db at=1
+meas ac rail_unity_hz when rail_db=0 fall=1
+meas ac rail_unity_deg find rail_deg when rail_db=0 fall=1
+let rail_margin = 180 + rail_unity_deg
+echo "rail_loop_gain_db = $&rail_gain_db"
+let rail_unity_mhz = rail_unity_hz / 1e6
+echo "rail_unity_gain_mhz = $&rail_unity_mhz"
+echo "rail_margin_deg = $&rail_margin"
+let worst = rail_margin
+if ac1.margin < rail_margin
+  let worst = ac1.margin
+end
+echo "phase_margin_deg = $&worst"
 .endc
 .end
