@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {Switch rail vsw} -1000 -620 0 0 0.5 0.5 {}
-T {vsw is the low level of the switch gates. A res_high_po copy of the output load carries a fortieth of full scale
-plus a margin (a), an lvt copy of the on switch at its current density drops one Vsg from there (b), and an
-nmos follower with a shunt (flipped voltage follower) copies b onto vsw, so an on switch keeps its source d at a.
-The follower sinks the switches' gate charge through MN. With en low, MXU turns MN fully on and vsw sits at vss.} -1000 -570 0 0 0.2 0.2 {}
+T {vsw is the low level of the switch gates. A res_high_po copy of the output load carries a share of full scale
+and sets the top of the output plus a margin (a). An lvt copy of the on switch at an eighth of its current density
+drops one Vsg from there (b), and an nmos follower with a shunt (flipped voltage follower) copies b onto vsw. An on
+unary switch then keeps its source d at a plus the Vsg it gains at full density, which grows with its vdsat when hot.
+The shunt MN sinks the switches' gate charge. With en low, MXU turns MN fully on and vsw sits at vss.} -1000 -570 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -1000 -460 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1000 -420 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -1000 200 0 0 {name=p3 lab=iref}
@@ -52,7 +53,7 @@ C {devices/lab_pin.sym} -700 -300 0 0 {name=l8 sig_type=std_logic lab=en}
 N -640 -270 -640 -240 {lab=pg}
 N -640 -240 -780 -240 {lab=pg}
 C {devices/lab_pin.sym} -640 -240 0 1 {name=l39 sig_type=std_logic lab=pg}
-T {45 uA: the load copy
+T {30 uA: the load copy
 and the switch copy} -360 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=MPA model=pfet_01v8 W=2 L=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -420 -300 -440 -300 {lab=pg}
@@ -63,11 +64,11 @@ N -380 -300 -340 -300 {lab=vdd}
 C {devices/lab_pin.sym} -340 -300 0 1 {name=l11 sig_type=std_logic lab=vdd}
 N -380 -270 -380 -200 {lab=a}
 N -380 -200 -380 -130 {lab=a}
-T {output load copy: 24.4 uA, a
-fortieth of full scale, into
-40 x 500 ohm plus about 0.25 V
-of margin for the switch's
-vdsat at 125 C (fs, 1.7 V)} -700 -160 0 0 0.2 0.2 {}
+T {output load copy: 22.5 uA into
+about 30 kohm, the top of the
+output and about 0.17 V more;
+L set so the switch keeps 50 mV
+over vdsat at fs, 1.7 V, 125 C} -700 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -480 60 0 0 {name=R1 model=res_high_po_0p69 L=63 mult=1 spiceprefix=X}
 N -480 30 -480 -200 {lab=a}
 N -480 -200 -380 -200 {lab=a}
@@ -75,9 +76,11 @@ N -480 90 -480 120 {lab=vss}
 C {devices/lab_pin.sym} -480 120 0 0 {name=l12 sig_type=std_logic lab=vss}
 N -500 60 -520 60 {lab=vss}
 C {devices/lab_pin.sym} -520 60 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {switch copy: two of the
-switch's six 6 um fingers,
-well on vdd as the switch} -330 -170 0 0 0.2 0.2 {}
+T {switch copy: the unary switch
+at 7.5 uA, an eighth of its
+current, well on vdd as the
+switch; the 1 LSB cell runs
+at the same density} -330 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -100 0 0 {name=MRS model=pfet_01v8_lvt W=36 L=0.35 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -380 -100 -340 -100 {lab=vdd}
 C {devices/lab_pin.sym} -340 -100 0 1 {name=l14 sig_type=std_logic lab=vdd}
@@ -88,7 +91,7 @@ N -380 -70 -380 -40 {lab=b}
 N -380 -40 -380 60 {lab=b}
 N -380 60 -380 170 {lab=b}
 T {sinks the switch copy's
-20.6 uA and MNR's 5 uA} -330 250 0 0 0.2 0.2 {}
+7.5 uA and MNR's 5 uA} -330 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=MNB model=nfet_01v8 W=0.84 L=4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -420 200 -440 200 {lab=iref}
 C {devices/lab_pin.sym} -440 200 0 0 {name=l15 sig_type=std_logic lab=iref}
@@ -118,9 +121,10 @@ N -140 30 -140 60 {lab=b}
 N -140 60 -380 60 {lab=b}
 N -140 -100 -20 -100 {lab=c}
 N -20 -100 80 -100 {lab=c}
-T {5 pF on c, so the follower's
-gate does not ride on the
-gate charge that vsw takes} -60 140 0 0 0.2 0.2 {}
+T {1 pF on c, so the follower's gate
+rides little on the gate charge that
+vsw takes; more slows the rail's
+start-up through R1} -60 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MCC model=nfet_01v8 W=10 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -20 -100 -20 60 {lab=c}
 N 20 30 20 60 {lab=vss}
@@ -163,8 +167,9 @@ N 400 30 400 80 {lab=y}
 N 400 80 620 80 {lab=y}
 N 380 0 360 0 {lab=vss}
 C {devices/lab_pin.sym} 360 0 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {MN's gate level at
-its idle current} 660 -160 0 0 0.2 0.2 {}
+T {MN's gate level at its idle
+current; 8 pF holds it while
+drive swings at an edge} 660 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -120 0 0 {name=MPY model=pfet_01v8 W=2 L=1 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 580 -120 560 -120 {lab=pg}
 C {devices/lab_pin.sym} 560 -120 0 0 {name=l30 sig_type=std_logic lab=pg}
