@@ -24,7 +24,7 @@ xrail vdd vss iref en vsw drive drive_fb switch_rail
 lbreak_rail drive drive_fb 1e9
 cinject_rail drive_fb test_rail 1e3
 vtest_rail test_rail 0 dc 0 ac 1
-xshunt_gate vsw_copy drive vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2
+xshunt_gate vsw_copy drive vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=3
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vshunt_drain vsw_copy 0 0.3

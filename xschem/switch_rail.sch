@@ -158,10 +158,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=MN1 model=nfet_01v8_lvt W=
 N 120 -100 160 -100 {lab=vss}
 C {devices/lab_pin.sym} 160 -100 0 1 {name=l28 sig_type=std_logic lab=vss}
 N 120 -70 120 300 {lab=vsw}
-T {6 kohm sets the loop gain near 10,
+T {8 kohm sets the loop gain near 10,
 so the loop stays damped with the
 15 pF on vsw} 300 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 0 0 0 {name=RX model=res_high_po_0p69 L=15 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 0 0 0 {name=RX model=res_high_po_0p69 L=20 mult=1 spiceprefix=X}
 N 400 -30 400 -230 {lab=drive}
 N 400 30 400 80 {lab=y}
 N 400 80 620 80 {lab=y}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 660 -120 0 1 {name=l32 sig_type=std_logic lab=vdd}
 N 620 -90 620 80 {lab=y}
 N 620 80 620 140 {lab=y}
 N 620 140 620 170 {lab=y}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MNY model=nfet_01v8 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MNY model=nfet_01v8 W=1.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 580 200 560 200 {lab=y}
 N 560 200 560 140 {lab=y}
 N 560 140 620 140 {lab=y}
@@ -193,13 +193,13 @@ N 720 170 720 140 {lab=y}
 N 720 140 620 140 {lab=y}
 N 720 230 720 260 {lab=vss}
 C {devices/lab_pin.sym} 720 260 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {shunt, 8/0.5: idles at 200 uA with
+T {shunt, 12/0.5: idles at 200 uA with
 its gate high enough that MN1 stays
 saturated with vsw at 0.62 V (ff, 1.7 V,
 125 C), and sinks milliamps while a
 full-scale step pulls 17 switch gates
 down onto vsw} 860 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN model=nfet_01v8 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN model=nfet_01v8 W=12 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 600 400 780 400 {lab=drive_fb}
 N 820 400 860 400 {lab=vss}
 C {devices/lab_pin.sym} 860 400 0 1 {name=l36 sig_type=std_logic lab=vss}
