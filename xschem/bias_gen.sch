@@ -44,14 +44,14 @@ N -540 100 -500 100 {lab=vss}
 C {devices/lab_pin.sym} -500 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 N -540 130 -540 160 {lab=vss}
 C {devices/lab_pin.sym} -540 160 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {cascode diode, 6/1.0 at 80 uA: 13
+T {cascode diode, 9/1.0 at 80 uA: 9
 times the array cascode's density. Its
 Vsg exceeds the cascode's by the source's
-Vsd, which tracks the source's vdsat:
-0.33 V at ss, -40 C to 0.50 V hot, at
-least 0.18 V over vdsat, for the
-source's output resistance} -560 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -60 0 0 {name=MCD model=pfet_01v8_lvt W=6 L=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+Vsd, which splits the room left under
+the switch rail between source and
+cascode: at 1.7 V, 125 C each keeps
+about 0.13 V over its vdsat} -560 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -60 0 0 {name=MCD model=pfet_01v8_lvt W=9 L=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -280 -90 -280 -120 {lab=vdd}
 C {devices/lab_pin.sym} -280 -120 0 0 {name=l8 sig_type=std_logic lab=vdd}
 N -280 -60 -240 -60 {lab=vdd}
