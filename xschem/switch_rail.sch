@@ -158,10 +158,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=MN1 model=nfet_01v8_lvt W=
 N 120 -100 160 -100 {lab=vss}
 C {devices/lab_pin.sym} 160 -100 0 1 {name=l28 sig_type=std_logic lab=vss}
 N 120 -70 120 300 {lab=vsw}
-T {8 kohm sets the loop gain near 10,
+T {6 kohm sets the loop gain near 10,
 so the loop stays damped with the
 15 pF on vsw} 300 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 0 0 0 {name=RX model=res_high_po_0p69 L=20 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 0 0 0 {name=RX model=res_high_po_0p69 L=15 mult=1 spiceprefix=X}
 N 400 -30 400 -230 {lab=drive}
 N 400 30 400 80 {lab=y}
 N 400 80 620 80 {lab=y}
