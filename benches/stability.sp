@@ -52,7 +52,7 @@ xtrim13 vdd vss vbp vdd vdd vdd vss vss s13 trim_dac
 xtrim14 vdd vss vbp vdd vdd vdd vss vss s14 trim_dac
 xreplica_gate xr_dummy vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1.0 W=1.0 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=32 m=32
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=192 m=192
 vreplica_drain xr_dummy vss {vdd - 0.3}
 cwire_vbp vbp vss 100f
 cwire_vbc vbc vss 100f

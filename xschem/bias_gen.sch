@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {Wide-swing cascode bias} -900 -520 0 0 0.5 0.5 {}
-T {iref sets three NMOS mirrors. vbp comes from a replica of 32 source units under a replica cascode, whose
+T {iref sets three NMOS mirrors. vbp comes from a replica of 192 source units under a replica cascode, whose
 gate pin vbp_fb the core ties to vbp; that short loop is the only feedback in the block. vbc comes from a
-cascode diode at 13 times the array's current density. About 131 uA in all, no resistor.} -900 -470 0 0 0.2 0.2 {}
+cascode diode at 9 times the array's current density. About 288 uA in all, no resistor.} -900 -470 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -900 -380 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -900 -340 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -900 100 0 0 {name=p3 lab=en}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} -120 -100 0 1 {name=l29 sig_type=std_logic lab=vdd}
 N -160 -70 -160 -40 {lab=vdd}
 C {devices/lab_pin.sym} -160 -40 0 0 {name=l30 sig_type=std_logic lab=vdd}
 T {128 units, 80 uA} -250 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MNC model=nfet_01v8 W=0.84 L=4 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MNC model=nfet_01v8 W=0.84 L=2 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -360 100 -320 100 {lab=iref}
 C {devices/lab_pin.sym} -360 100 0 0 {name=l11 sig_type=std_logic lab=iref}
 N -280 100 -240 100 {lab=vss}
@@ -85,8 +85,10 @@ C {devices/lab_pin.sym} -240 100 0 1 {name=l12 sig_type=std_logic lab=vss}
 N -280 130 -280 180 {lab=fs}
 N -280 180 20 180 {lab=fs}
 T {reference diode, 32 units of
-0.84/4 at 20 uA, long for match} 100 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MND model=nfet_01v8 W=0.84 L=4 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+0.84/2 at 20 uA: long enough for
+the mirror ratios, short enough to
+keep the gate line fast at start-up} 100 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MND model=nfet_01v8 W=0.84 L=2 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -900 -300 -60 -300 {lab=iref}
 N -60 -300 20 -300 {lab=iref}
 N 20 -300 20 70 {lab=iref}
@@ -96,9 +98,13 @@ N 20 100 60 100 {lab=vss}
 C {devices/lab_pin.sym} 60 100 0 1 {name=l13 sig_type=std_logic lab=vss}
 N 20 130 20 180 {lab=fs}
 N 20 180 320 180 {lab=fs}
-T {replica of 32 source units;
-the core closes its gate on vbp} 460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -180 0 0 {name=MPR model=pfet_01v8 W=1.0 L=1.0 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {replica of 192 source units;
+the core closes its gate on vbp.
+vbp recovers from a kick with
+C(vbp) / gm of this device, so its
+current is six times what matching
+alone needs} 460 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -180 0 0 {name=MPR model=pfet_01v8 W=1.0 L=1.0 nf=1 mult=192 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 240 -180 280 -180 {lab=vbp_fb}
 C {devices/lab_pin.sym} 240 -180 0 0 {name=l14 sig_type=std_logic lab=vbp_fb}
 N 320 -210 320 -240 {lab=vdd}
@@ -110,15 +116,15 @@ T {replica cascode, half a unary
 cascode at the array's density: the
 replica source sees the array
 source's drain voltage} 460 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=MCR model=pfet_01v8_lvt W=4 L=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=MCR model=pfet_01v8_lvt W=4 L=1.0 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 240 -60 280 -60 {lab=vbc}
 C {devices/lab_pin.sym} 240 -60 0 0 {name=l17 sig_type=std_logic lab=vbc}
 N 320 -60 360 -60 {lab=vdd}
 C {devices/lab_pin.sym} 360 -60 0 1 {name=l18 sig_type=std_logic lab=vdd}
 N 320 -30 320 0 {lab=vbp}
 N 320 0 320 70 {lab=vbp}
-T {50 units, 31.25 uA (32 LSB)} 420 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MNR model=nfet_01v8 W=0.84 L=4 nf=1 mult=50 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {300 units, 187.5 uA (192 LSB)} 420 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MNR model=nfet_01v8 W=0.84 L=2 nf=1 mult=300 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 240 100 280 100 {lab=iref}
 C {devices/lab_pin.sym} 240 100 0 0 {name=l19 sig_type=std_logic lab=iref}
 N 320 100 360 100 {lab=vss}
@@ -127,7 +133,7 @@ N 320 130 320 180 {lab=fs}
 N 320 180 320 230 {lab=fs}
 T {one enable switch under all three
 mirrors keeps their sources equal} 420 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MF model=nfet_01v8 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MF model=nfet_01v8 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N 240 260 280 260 {lab=en}
 C {devices/lab_pin.sym} 240 260 0 0 {name=l21 sig_type=std_logic lab=en}
 N 320 260 360 260 {lab=vss}

@@ -17,9 +17,9 @@ C {devices/ipin.sym} -1000 320 0 0 {name=p4 lab=en}
 C {devices/opin.sym} 1400 300 0 0 {name=p5 lab=vsw}
 C {devices/opin.sym} 1400 -230 0 0 {name=p6 lab=drive}
 C {devices/ipin.sym} 600 400 0 0 {name=p7 lab=drive_fb}
-T {iref mirror, 0.84/4 units as in
+T {iref mirror, 0.84/2 units as in
 the bias generator, own en switch} -980 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 200 0 0 {name=MNP model=nfet_01v8 W=0.84 L=4 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 200 0 0 {name=MNP model=nfet_01v8 W=0.84 L=2 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -1000 200 -820 200 {lab=iref}
 N -780 200 -740 200 {lab=vss}
 C {devices/lab_pin.sym} -740 200 0 1 {name=l1 sig_type=std_logic lab=vss}
@@ -92,7 +92,7 @@ N -380 -40 -380 60 {lab=b}
 N -380 60 -380 170 {lab=b}
 T {sinks the switch copy's
 7.5 uA and MNR's 5 uA} -330 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=MNB model=nfet_01v8 W=0.84 L=4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=MNB model=nfet_01v8 W=0.84 L=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 N -420 200 -440 200 {lab=iref}
 C {devices/lab_pin.sym} -440 200 0 0 {name=l15 sig_type=std_logic lab=iref}
 N -380 200 -340 200 {lab=vss}
