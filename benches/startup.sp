@@ -10,7 +10,7 @@
 .control
 set num_threads=1
 save v(outp)
-tran 0.5n 1500n 0 2n
+tran 0.5n 600n 0 2n
 let vout = v(outp)
 set wr_singlescale
 set wr_vecnames
