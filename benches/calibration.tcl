@@ -62,7 +62,11 @@ if {[lindex $codes 0] != [runs::cell_code $trims 0]} {
 
 # DC points on the analog core alone, same instances and seed: cell 0's 16
 # trim codes against the reference with the pedestal off, then the 32 codes
-# around the MSB transitions trimmed and with every trim at mid code
+# around the MSB transitions trimmed and with every trim at mid code. After
+# the idle start-up, which runs the clock as the calibration deck does for the
+# seed check, the clock runs only for the one cycle that moves the switches,
+# as for the cell parameters below. The trim bits are not latched, so the 16
+# trim codes need no clock at all.
 set mid 0
 for {set i 0} {$i < 15} {incr i} {
     set mid [expr {$mid | (8 << (4 * $i))}]
@@ -74,10 +78,10 @@ for {set k 1} {$k <= 15} {incr k} {
 lappend codes_dc 1023
 
 set segments [list [runs::idle_segment]]
-set warm [dict create cycles 4 unary 0 binary 0 cal_sel 1 cal_bin 1 trims 0 ped 0]
+set warm [dict create cycles 4 unary 0 binary 0 cal_sel 1 cal_bin 1 trims 0 ped 0 clock 1]
 lappend segments $warm
 for {set code 0} {$code < 16} {incr code} {
-    lappend segments [dict replace $warm cycles 2 trims $code]
+    lappend segments [dict replace $warm cycles 2 trims $code clock 0]
 }
 set sweep_first 2
 set count [llength $codes_dc]
@@ -89,10 +93,10 @@ set hold $runs::dc_hold
 # (doc/failures.rst, output sum after the hand-over), and with 12 cycles a
 # doubled hold moved no MSB transition by more than 0.009 LSB (make dc-hold)
 foreach word [list $trims $mid] {
-    lappend segments [dict create cycles 12 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped 1]
+    lappend segments [dict create cycles 12 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped 1 clock 1]
     foreach code $codes_dc {
         lappend segments [dict create cycles $hold unary [expr {(1 << ($code >> 6)) - 1}] \
-            binary [expr {$code & 63}] cal_sel 0 cal_bin 0 trims $word ped 1]
+            binary [expr {$code & 63}] cal_sel 0 cal_bin 0 trims $word ped 1 clock 1]
     }
 }
 
@@ -102,9 +106,8 @@ foreach word [list $trims $mid] {
 # state another cell sits alone on cal_a at the same time (its current near
 # the calibration node voltage). Changing the trim word kicks vbp and vbc,
 # which relax with a time constant of up to 70 ns, so each state starts with
-# 30 cycles of settling. The clock runs only for the one cycle that moves the
-# switches, which keeps the long settling cheap and the readings free of
-# clock feedthrough.
+# 30 cycles of settling. The single clock cycle keeps the long settling cheap
+# and the readings free of clock feedthrough.
 set places [dict create]
 set states {{0 0} {1 0} {2 0} {4 0} {8 0} {0 1}}
 foreach state $states {
