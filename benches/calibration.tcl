@@ -62,11 +62,11 @@ if {[lindex $codes 0] != [runs::cell_code $trims 0]} {
 
 # DC points on the analog core alone, same instances and seed: cell 0's 16
 # trim codes against the reference with the pedestal off, then the 32 codes
-# around the MSB transitions trimmed and with every trim at mid code. After
-# the idle start-up, which runs the clock as the calibration deck does for the
-# seed check, the clock runs only for the one cycle that moves the switches,
-# as for the cell parameters below. The trim bits are not latched, so the 16
-# trim codes need no clock at all.
+# around the MSB transitions trimmed and with every trim at mid code. Only
+# the idle start-up runs the clock throughout, as the calibration deck does,
+# for the seed check. Every later segment clocks only the cycle that moves
+# its switches, and the 16 trim codes none, since the trim bits are not
+# latched.
 set mid 0
 for {set i 0} {$i < 15} {incr i} {
     set mid [expr {$mid | (8 << (4 * $i))}]
@@ -106,8 +106,8 @@ foreach word [list $trims $mid] {
 # state another cell sits alone on cal_a at the same time (its current near
 # the calibration node voltage). Changing the trim word kicks vbp and vbc,
 # which relax with a time constant of up to 70 ns, so each state starts with
-# 30 cycles of settling. The single clock cycle keeps the long settling cheap
-# and the readings free of clock feedthrough.
+# 30 cycles of settling. Clocking only the cycle that moves the switches
+# keeps the long settling cheap and the readings free of clock feedthrough.
 set places [dict create]
 set states {{0 0} {1 0} {2 0} {4 0} {8 0} {0 1}}
 foreach state $states {
