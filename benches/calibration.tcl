@@ -62,11 +62,11 @@ if {[lindex $codes 0] != [runs::cell_code $trims 0]} {
 
 # DC points on the analog core alone, same instances and seed: cell 0's 16
 # trim codes against the reference with the pedestal off, then the 32 codes
-# around the MSB transitions trimmed and with every trim at mid code. Only
-# the idle start-up runs the clock throughout, as the calibration deck does,
-# for the seed check. Every later segment clocks only the cycle that moves
-# its switches, and the 16 trim codes none, since the trim bits are not
-# latched.
+# around the MSB transitions trimmed and with every trim at mid code. The
+# trim bits are not latched, so the 16 trim codes run with the clock stopped
+# after the one cycle that moves cell 0 to cal_a. The MSB points keep the
+# clock running: read with it stopped they moved by up to 0.019 LSB at ff,
+# 125 C, away from the model.
 set mid 0
 for {set i 0} {$i < 15} {incr i} {
     set mid [expr {$mid | (8 << (4 * $i))}]
@@ -93,10 +93,10 @@ set hold $runs::dc_hold
 # (doc/failures.rst, output sum after the hand-over), and with 12 cycles a
 # doubled hold moved no MSB transition by more than 0.009 LSB (make dc-hold)
 foreach word [list $trims $mid] {
-    lappend segments [dict create cycles 12 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped 1 clock 1]
+    lappend segments [dict create cycles 12 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped 1]
     foreach code $codes_dc {
         lappend segments [dict create cycles $hold unary [expr {(1 << ($code >> 6)) - 1}] \
-            binary [expr {$code & 63}] cal_sel 0 cal_bin 0 trims $word ped 1 clock 1]
+            binary [expr {$code & 63}] cal_sel 0 cal_bin 0 trims $word ped 1]
     }
 }
 
