@@ -62,7 +62,11 @@ if {[lindex $codes 0] != [runs::cell_code $trims 0]} {
 
 # DC points on the analog core alone, same instances and seed: cell 0's 16
 # trim codes against the reference with the pedestal off, then the 32 codes
-# around the MSB transitions trimmed and with every trim at mid code
+# around the MSB transitions trimmed and with every trim at mid code. The
+# trim bits are not latched, so the 16 trim codes run with the clock stopped
+# after the one cycle that moves cell 0 to cal_a. The MSB points keep the
+# clock running: read with it stopped they moved by up to 0.019 LSB at ff,
+# 125 C, away from the model.
 set mid 0
 for {set i 0} {$i < 15} {incr i} {
     set mid [expr {$mid | (8 << (4 * $i))}]
@@ -74,10 +78,10 @@ for {set k 1} {$k <= 15} {incr k} {
 lappend codes_dc 1023
 
 set segments [list [runs::idle_segment]]
-set warm [dict create cycles 4 unary 0 binary 0 cal_sel 1 cal_bin 1 trims 0 ped 0]
+set warm [dict create cycles 4 unary 0 binary 0 cal_sel 1 cal_bin 1 trims 0 ped 0 clock 1]
 lappend segments $warm
 for {set code 0} {$code < 16} {incr code} {
-    lappend segments [dict replace $warm cycles 2 trims $code]
+    lappend segments [dict replace $warm cycles 2 trims $code clock 0]
 }
 set sweep_first 2
 set count [llength $codes_dc]
@@ -102,9 +106,8 @@ foreach word [list $trims $mid] {
 # state another cell sits alone on cal_a at the same time (its current near
 # the calibration node voltage). Changing the trim word kicks vbp and vbc,
 # which relax with a time constant of up to 70 ns, so each state starts with
-# 30 cycles of settling. The clock runs only for the one cycle that moves the
-# switches, which keeps the long settling cheap and the readings free of
-# clock feedthrough.
+# 30 cycles of settling. Clocking only the cycle that moves the switches
+# keeps the long settling cheap and the readings free of clock feedthrough.
 set places [dict create]
 set states {{0 0} {1 0} {2 0} {4 0} {8 0} {0 1}}
 foreach state $states {
