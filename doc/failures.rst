@@ -557,3 +557,107 @@ each. cell_spread still passed because it is read against the array mean.
 With the replica of 32 new units and the 4/1.0 cascode the cells carry 61.2
 to 61.6 LSB and cell_spread read 1.42 LSB at worst (ss, sample 1) in
 ``signoff run signoff/unit_array.toml`` at ef0741e with the bench fixed.
+
+Switch rail: a PMOS follower cannot reach the rail
+--------------------------------------------------
+
+The plan drove vsw from a PMOS source follower, which sinks the gate charge
+that the switches dump at every edge. vsw must sit between 0.14 V (ss,
+-40 C) and 0.63 V (1.7 V, 125 C), so that follower's gate would have to sit
+0.3 to 0.75 V lower, below vss at tt and cold. The rail is an NMOS flipped
+voltage follower instead (xschem/switch_rail.sch, design decks of the rail
+alone).
+
+Switch rail: ringing, a starved shunt and a slow start
+------------------------------------------------------
+
+The first follower loop had no damping, and a 1.5 pC kick rang with a 13 ns
+period, leaving about 17 uA of error current at 6 ns (deck of the rail
+alone). A 6 kohm resistor from the shunt gate damps it. Returned to vss, that
+resistor starved the shunt and vsw stuck 0.15 V high after a kick, so it
+returns to a copy of the shunt's gate bias, which takes no DC current. With
+5 pF on the follower copy's gate that node settled with a time constant of
+about 225 ns, vsw crept by 20 mV through the settle window and read 0.47 V
+instead of 0.43 V at ss, 125 C; 1 pF lets the rail settle within 2 mV by
+460 ns. Raising the follower copy's current to 20 uA made the switch copy's
+7.5 uA the difference of two mirrored currents and dropped vsw by 100 mV, so
+the copy stays at 5 uA. The shunt is a compromise: 16/0.5 put the follower in
+triode at ff, 1.7 V, 125 C (15.5 ns of full-scale settling), 8/0.5 raised ss,
+125 C to 10.2 ns, and 12/0.5 with 6 kohm was kept (settle design runs).
+
+Switch rail: binary switches and the switch copy's density
+----------------------------------------------------------
+
+With unary-size switches on the binary cells, the 1 LSB cell's cascode drain
+sat 150 to 200 mV lower than a unary cell's, which left its switch 8.5 mV over
+vdsat at fs, 1.7 V, 125 C (headroom design run). Binary cells 0 to 3 now use
+xschem/steer_bin.sch at an eighth of the size. A resistor margin alone did
+not follow the switch's vdsat, which grows from 0.10 V cold to 0.22 V hot:
+the switch kept 248 mV cold and 43 mV at fs, 125 C. The switch copy in the
+rail now runs at an eighth of the switch's current density, so the unary
+switch gains a Vsg step that grows when hot.
+
+Headroom bench: nodesets lost in gmin and source stepping
+---------------------------------------------------------
+
+In the headroom bench's DC points gmin stepping dropped the nodesets and
+left every latch of the outn case on outp, and source stepping left a gate
+at 1.49 V. The bench now sets gminsteps=0 and srcsteps=0, so ngspice goes
+straight to its transient operating point, which keeps the nodesets. The
+10 mV gate check guards every point.
+
+Headroom at the hot crossings
+-----------------------------
+
+With the switch rail in, the unary cascode sat at its own vdsat at ff and fs,
+1.7 V, 125 C, resistors high (headroom_mv 1.6 and 10.6 mV, headroom design
+runs at 43c1dd2), while the source kept about 150 mV over its own: the 6/1.0
+cascode diode gave the source more of the room under the rail than it needs.
+A 9/1.0 diode shares it: at ef0741e plus the rail and the 9/1.0 diode the
+design runs gave 112, 62 and 99 mV at ff and fs at the hot crossings and at
+ss, and 12/1.0 left the source only 52 mV at ss.
+
+Output sum after the hand-over, with the rail
+---------------------------------------------
+
+With the switch rail and the compact cascode, the output sum's step at a
+code change fell from 0.63 to 0.13 LSB at ff, but it still crept by 1.98 LSB
+over the ten cycles after cal_done (whole bench design run at ff). A run that
+saved the bias lines showed vbp jumping by 0.25 mV at the hand-over, when
+the pedestals of all 15 trim DACs turn on and their source stacks move by
+about 1 V under vbp, and then relaxing with a time constant of about 25 ns.
+One LSB of total current is about 0.17 mV on vbp. vbp is set by its replica
+loop, whose output resistance is 1/gm of the replica, so the recovery time is
+the capacitance of vbp over that gm. The replica now carries six times the
+current (192 units at 187.5 uA): the loop's unity gain rose from 5.3 to
+36 MHz at tt, and the creep fell to 0.59 LSB and output_sum to 0.61 LSB at
+ff (whole design runs). The larger mirror first put 8 pF more gate on iref,
+whose slow settling after en left precal_blocking at 0.59 LSB at ff; the
+iref mirror units went from 0.84/4 to 0.84/2, which keeps the gate line's
+capacitance where it was, and precal_blocking read 0.004 LSB.
+
+Calibration DC points as operating points
+-----------------------------------------
+
+The calibration bench's DC-point deck was to become operating points. In
+ngspice they did not serve. Whenever direct Newton failed, gmin stepping
+started at 10 mS a node and left latches scrambled or metastable (gp0 at
+0.01 V with gn0 at 1.05 V). With KLU, 88 latch nodesets made each Newton
+iteration about 8 times slower, and changing them needed alterparam and a
+reset, about 1.2 s a driver state, of which there are about 70. Holding the
+wrong-way latch devices off with alter set simple states in about 0.4 s, but
+any state with several cal latches set (the six binary drivers on cal_b)
+never converged, even at 5000 iterations with nodesets on all 570 named
+nodes. The full deck at tt, sample 1, took 160 points at 0.72 s each, 21 of
+which fell back to gmin stepping, failed its gate check with the pedestal
+latch flipped from point 67 on, and took as long as the transient (2 min 47
+s). An operating point needed 200 to 500 Newton iterations, about as much as
+a transient segment. The seed check could not use an operating point either:
+the idle transient at 410 ns still creeps from start-up and sat about
+110 uV under the operating point. The transient deck stays, with cell 0's 16
+trim codes now read with the clock stopped after one write cycle (the trim
+bits are not latched), which cut the deck's time points by 7% and moved no
+figure (calibration design runs at tt, two samples). Stopping the clock at
+the MSB points as well cut 27% of the points but moved every MSB DNL by
+0.006 LSB at tt and 0.015 to 0.019 LSB at ff, so those points keep the
+running clock. A 10 ns step cap moved DNL by 0.02 LSB and was dropped.
