@@ -383,3 +383,136 @@ The model, the logic's flow and the noise estimate added three findings.
        more time.
      - flow bench, logic_setup
 
+
+Review of the third landing
+---------------------------
+
+A reading of the third landing's pending list, configurations, README,
+datasheet, failure notes and leaf sheets, and of a fresh-clone CI run of
+43f0a2f, found R34 to R39. A second reading of the revised plan, with worked
+cases from the kit's model cards and no simulation, found R40 to R44. R36,
+R37, R42 and R44 concern the searches under noise and are not built yet;
+their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The on switch had its gate at vss and a 0.7 um length, so it left
+       saturation near the top of the swing and its cascode drain followed
+       the output. The drains loaded the output (settle_fullscale 9.16 ns at
+       ss, 1.7 V, 125 C; 11.06 and 8.85 ns at ff and fs, 1.7 V, 125 C,
+       resistors high), and every code change moved many cascode drains at
+       once and kicked vbc (output_sum 2.27 LSB at ff).
+     - high
+     - The switches' on level is the rail vsw from xschem/switch_rail.sch,
+       which follows a copy of the output top less one Vsg of a switch copy.
+       The drivers' pull-downs run from vsw, the switches are 36/0.35 (binary
+       cells 0 to 3 at 4.5/0.35), the source unit is 1.0/1.0 (vdsat 0.21 V
+       at ss, 125 C, against 0.35 V) and the cascode one 64/1.0 lvt device a
+       cell, biased by a 9/1.0 diode that splits the room under the rail.
+       The project row headroom_mv holds every source, cascode and on switch
+       at least 50 mV over its own vdsat.
+     - headroom bench, headroom_mv at tt, ss, ff and the crossings
+       ff_hot_low_vdd and fs_hot_rhigh; settle bench at ss, both
+       temperatures; settle at the crossings in doc/crossings.rst; whole
+       bench, output_sum
+   * - R35
+     - Each cascode drain carried 90 to 107 fF of extracted wiring, because
+       each of a cell's four segments had its cascode beside its source and
+       d ran the length of the array; the cascodes put about 10 pF of gate on
+       vbc.
+     - medium
+     - One cascode a cell in a row at the array's switch edge, with n-tap
+       rows under and over it. The common-centroid wiring rides on s. make
+       extract prints the wiring of every s and d net: 7.6 to 8.1 fF on d
+       and 40 to 75 fF on s. The cascodes put 64 um2 of gate a cell on vbc,
+       against about 200 um2.
+     - unit_array configuration (DRC, LVS, cell_spread, the layout fault);
+       the capacitances printed by ``make extract``
+   * - R36
+     - search_error counted the shortfall of current in nominal 0.5 LSB
+       steps, so an adjacent code whose own step is 0.535 LSB read 1.07
+       steps (ff sample 2) whenever the ideal code lies within the
+       comparator's offset or noise of the reference.
+     - medium
+     - Not built yet. search_error is to become the distance in codes, with
+       the shortfall in current printed beside it.
+     - none yet; search_error stays on signoff/pending
+   * - R37
+     - The calibration bench is noiseless, while the .noise estimate gives
+       0.18 LSB at 3 sigma at the comparator input (tt, 125 C). dnl_msb has
+       not been shown with searches that decide under noise.
+     - high
+     - Not built yet. Seeded noise currents into cal_a and cal_b sized from
+       the bench's own .noise, and more than one latch decision a bit if
+       dnl_msb then misses.
+     - none yet
+   * - R38
+     - CI took about 290 CPU minutes; on a 2-core machine that is about
+       145 minutes against CI's 120.
+     - high
+     - The calibration bench's DC points as operating points did not serve
+       in ngspice (doc/failures.rst, calibration DC points as operating
+       points). The startup bench stops at 600 ns instead of 1500 ns, cell
+       0's trim codes are read with the clock stopped, and .ci/run prints
+       each configuration's CPU time and the run minutes bench by bench. The
+       budget of 180 CPU minutes is not met yet.
+     - .ci/run's time lines; the cpu_budget row of signoff/pending
+   * - R39
+     - The README did not open with a table of results.
+     - low
+     - The README opens with the IP, its block diagram and a table of every
+       row: limit, worst figure, met or not, source and run.
+     - reading the README
+   * - R40
+     - Every on switch's source follows vsw, so a rail excursion dV that
+       recovers with tr takes Cd dV / tr exp(-t / tr) from the outputs, where
+       Cd is the d-node capacitance on that output. A 30 mV excursion that
+       recovers in 2 ns with 1.4 pF of d nodes would leave about 0.6 LSB
+       7 ns after the edge.
+     - high
+     - The rail is a flipped voltage follower with 15 pF of MIM capacitance
+       on vsw and a damped loop, and the settle bench prints the rail's jump
+       at a full-scale step, what is left of it 6 ns after the edge and its
+       steepest slope from then on. With the compact cascodes the d nodes
+       carry about 8 fF of wiring each. The rail's tail still costs up to
+       about 0.9 uA at 6 ns at some corners by the estimate
+       Cd times slope, so the rail meets the output requirement only through
+       the settling rows, not by the plan's margin.
+     - settle bench (settle_fullscale, feedthrough, the vsw figures), whole
+       bench (output_sum, sum_step_lsb, sum_drift_lsb), power
+   * - R41
+     - The plan's CPU table missed its own bar: 290 - 15 x 6.5 is about 192
+       CPU minutes before the headroom bench, the noise source and the rail.
+     - high
+     - See R38. The costed table rested on operating points that did not
+       serve.
+     - .ci/run's time lines
+   * - R42
+     - The calibration deck's noise was to be sized from a make target that
+       signoff never runs.
+     - medium
+     - Not built yet. The calibration bench is to run its own .noise.
+     - none yet
+   * - R43
+     - Operating points with a static clock leave each driver's latch to the
+       solver, which may settle it either way.
+     - medium
+     - The calibration bench keeps its transient DC points, where the clock
+       writes every latch. The headroom bench sets each latch with a
+       .nodeset, skips gmin and source stepping, which dropped the nodesets,
+       and fails if any switch gate lies more than 10 mV off its rail.
+     - headroom bench (its gate check); calibration bench (seed check)
+   * - R44
+     - A noise voltage at the comparator input would be an ideal element in
+       series between the sense pair and the preamplifier.
+     - medium
+     - Not built yet. Seeded noise currents from ground into cal_a and cal_b.
+     - none yet
