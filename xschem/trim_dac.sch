@@ -73,10 +73,19 @@ N 860 0 620 0 {lab=t0b}
 T {minimum inverter} 900 -600 0 0 0.2 0.2 {}
 
 T {one LSB} 1300 -660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -580 0 0 {name=MSt1 L=1.0 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {one source unit} 1390 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -580 0 0 {name=MSt1_0 L=1.0 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -480 0 0 {name=MSt1_1 L=1.0 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two units in series, twice in
+parallel: one LSB at four units' area,
+so the carry from code 7 to 8 matches
+within about 0.08 LSB (sigma)} 1390 -610 0 0 0.2 0.2 {}
 N 1320 -700 1320 -610 {lab=vdd}
-N 1320 -550 1320 -60 {lab=xt1}
+N 1320 -550 1320 -510 {lab=xt1_0}
+N 1320 -450 1320 -60 {lab=xt1}
+N 1280 -480 1250 -480 {lab=vbp}
+C {devices/lab_pin.sym} 1250 -480 0 0 {name=lg1 sig_type=std_logic lab=vbp}
+N 1320 -480 1350 -480 {lab=vdd}
+C {devices/lab_pin.sym} 1350 -480 0 1 {name=lw1 sig_type=std_logic lab=vdd}
 N 1280 -580 1250 -580 {lab=vbp}
 C {devices/lab_pin.sym} 1250 -580 0 0 {name=l13 sig_type=std_logic lab=vbp}
 N 1320 -580 1350 -580 {lab=vdd}
@@ -115,10 +124,16 @@ N 1760 -520 1760 0 {lab=t1b}
 N 1760 0 1520 0 {lab=t1b}
 
 T {two LSB} 2200 -660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -580 0 0 {name=MSt2 L=1.0 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {two units in parallel} 2290 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -580 0 0 {name=MSt2_0 L=1.0 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -480 0 0 {name=MSt2_1 L=1.0 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two in series, four in parallel} 2290 -610 0 0 0.2 0.2 {}
 N 2220 -700 2220 -610 {lab=vdd}
-N 2220 -550 2220 -60 {lab=xt2}
+N 2220 -550 2220 -510 {lab=xt2_0}
+N 2220 -450 2220 -60 {lab=xt2}
+N 2180 -480 2150 -480 {lab=vbp}
+C {devices/lab_pin.sym} 2150 -480 0 0 {name=lg2 sig_type=std_logic lab=vbp}
+N 2220 -480 2250 -480 {lab=vdd}
+C {devices/lab_pin.sym} 2250 -480 0 1 {name=lw2 sig_type=std_logic lab=vdd}
 N 2180 -580 2150 -580 {lab=vbp}
 C {devices/lab_pin.sym} 2150 -580 0 0 {name=l23 sig_type=std_logic lab=vbp}
 N 2220 -580 2250 -580 {lab=vdd}
@@ -157,10 +172,16 @@ N 2660 -520 2660 0 {lab=t2b}
 N 2660 0 2420 0 {lab=t2b}
 
 T {four LSB} 3100 -660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -580 0 0 {name=MSt3 L=1.0 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {four units in parallel} 3190 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -580 0 0 {name=MSt3_0 L=1.0 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -480 0 0 {name=MSt3_1 L=1.0 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two in series, eight in parallel} 3190 -610 0 0 0.2 0.2 {}
 N 3120 -700 3120 -610 {lab=vdd}
-N 3120 -550 3120 -60 {lab=xt3}
+N 3120 -550 3120 -510 {lab=xt3_0}
+N 3120 -450 3120 -60 {lab=xt3}
+N 3080 -480 3050 -480 {lab=vbp}
+C {devices/lab_pin.sym} 3050 -480 0 0 {name=lg3 sig_type=std_logic lab=vbp}
+N 3120 -480 3150 -480 {lab=vdd}
+C {devices/lab_pin.sym} 3150 -480 0 1 {name=lw3 sig_type=std_logic lab=vdd}
 N 3080 -580 3050 -580 {lab=vbp}
 C {devices/lab_pin.sym} 3050 -580 0 0 {name=l33 sig_type=std_logic lab=vbp}
 N 3120 -580 3150 -580 {lab=vdd}
