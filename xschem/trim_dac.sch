@@ -20,9 +20,9 @@ N 580 150 4500 150 {lab=out}
 
 T {half LSB} 400 -660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -580 0 0 {name=MSt0_0 L=1.0 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -480 0 0 {name=MSt0_1 L=0.85 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -480 0 0 {name=MSt0_1 L=0.9 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {two LSB units in series} 490 -610 0 0 0.2 0.2 {}
-T {shortened to 0.85 um,
+T {shortened to 0.9 um,
 restores the ratio
 lost to body effect} 490 -510 0 0 0.2 0.2 {}
 N 420 -700 420 -610 {lab=vdd}

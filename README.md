@@ -8,24 +8,38 @@ unary cell carries a 4-bit trim DAC that a start-up calibration sets. The
 outputs are two pseudo-differential currents of 1 mA full scale into on-chip
 500 ohm loads.
 
+A cell is a pfet_01v8 source, one compact lvt cascode and three lvt steering
+switches (outp, outn and the calibration node). The switches' on level is a
+rail vsw that follows a copy of the output top less one switch Vsg, so the on
+switch, the cascode and the source stay saturated up to the top of the swing
+and a cell's cascode drain does not move with the output or the code.
+
 ```
  code[9:0] clk en start                                  iref (20 uA in)
      |      |   |    |                                        |
  +---v------v---v----v----------+                      +------v------+
  | kadwell_logic (SystemVerilog) |  en ---------------->|  bias_gen   |-- vbp, vbc
- | input and output registers,   |                      +-------------+
- | thermometer decoder, code     |-- trim[59:0], ped_on -> 15 x trim_dac
- | gate, calibration sequencer,  |                      +-------------------------+
- | SAR, 60 trim registers        |                      | unit_array (15 cells)   |
- +--+----------+-----------+-----+                      | binary_array (1..32 LSB |
-    | d_unary  | d_bin     | cal_sel, cal_bin           |   and the reference LSB)|
- +--v----------v-----------v-----+  switch gates        | 21 x steer              |
- | 22 x latch_driver, clk_buf    |--------------------->+---+------+------+------+
- +-------------------------------+                          |      |      |
+ | input and output registers,   |                      | switch_rail |-- vsw
+ | thermometer decoder, code     |                      +-------------+
+ | gate, calibration sequencer,  |-- trim[59:0], ped_on -> 15 x trim_dac
+ | SAR, 60 trim registers        |                      +-------------------------+
+ +--+----------+-----------+-----+                      | unit_array (15 cells,   |
+    | d_unary  | d_bin     | cal_sel, cal_bin           |   drawn and extracted)  |
+ +--v----------v-----------v-----+  switch gates        | binary_array (1..32 LSB |
+ | 22 x latch_driver, clk_buf    |--------------------->|   and the reference LSB)|
+ | (pull-downs on vsw)           |                      | 21 x steer, steer_bin   |
+ +-------------------------------+                      +---+------+------+------+
+                                                            |      |      |
                                                          outp   outn   sense_pair
  comp_en, comp_az, comp_fire --> comp_preamp -> comp_latch <-- cal_a, cal_b (2 x 8 kohm)
  cal_done <-- logic <-- comp_out                          500 ohm loads on outp, outn
 ```
+
+## Results
+
+RESULTS_TABLE
+
+## Calibration
 
 At start-up each unary cell in turn is switched onto cal_a, and the binary
 segment plus one reference LSB onto cal_b. A 4-bit successive search of 4
@@ -47,46 +61,6 @@ cal_done.
 | iref | in | 20 uA into the pin, pin voltage 0.5 to 1.0 V |
 | outp, outn | out | 0 to 1 mA into the on-chip 500 ohm loads |
 | cal_done | out | high once every unary cell is trimmed |
-
-## Results
-
-doc/datasheet.rst holds every figure of the specification at each corner,
-with its limit, its source (model, schematic or extracted layout) and its
-run, and the plots of DNL, full-scale settling and the model's spectrum. All
-of them come from one run of `.ci/run` on a fresh clone of commit 964c2af
-with an empty HOME (`signoff run` whole on signoff/kadwell.toml and
-signoff/unit_array.toml), which exited 0 with SIGNOFF OPEN for kadwell and
-SIGNOFF PASS for the unit array. `signoff run signoff/kadwell.toml` took
-2185 s and the unit array 8 s, and the whole `.ci/run` 37 minutes on 8 cores
-(255 CPU minutes); each calibration run took 10 to 15 minutes of a loaded
-core (4.5 to 8 for its logic deck and 5 to 7 for its DC-point deck). The
-test line was "137 passed, 0 failed". The earlier CI runs of f4bb059 and
-c94d629, before the last changes to the benches' shared code and the model's
-solver, gave the same value for every row.
-
-Four rows are not met and stand in signoff/pending with their best figures:
-output_sum (2.27 LSB at ff against 1 LSB), search_error (1.07 steps in one ff
-sample against 1), settle_fullscale (9.16 ns at ss, 125 C against 8 ns) and
-the project's comp_offset_mv (0.58 mV in one ff sample against 0.4 mV). Every
-other row is met, among them dnl_msb (at most 0.42 LSB), model_agreement (at
-most 0.053 LSB), cal_cycles (240), sfdr (at least 66.4 dBc on the model),
-power (3.46 mW) and the logic's slack (0.288 ns setup, 0.224 ns hold, no
-routing violation).
-
-The unit array is DRC clean (Magic and KLayout) and LVS matched in its own
-configuration. All four planted faults were caught in that CI run: the
-swapped trim bits fail trim_steps, the SAR sign fault fails the logic bench,
-the layout source on a neighbour's cascode fails LVS in the unit array's
-configuration, and the standard-threshold cascode diode, which leaves the
-unary cascodes in triode, fails the project row unary_rout on the model
-bench. That fault does not move the model's sfdr (R32 in
-doc/design_review.rst).
-
-Conversion error, output sum and pre-calibration movement are read once a
-cycle, 0.5 ns before the falling clock edge that moves the drivers, so they
-measure settled currents. Settling and glitch area are read from the full
-waveform. Runs outside CI are recorded in doc/crossings.rst (crossings of the
-specification's ranges) and doc/failures.rst (stopped clock, design runs).
 
 ## Using it
 
