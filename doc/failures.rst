@@ -661,3 +661,44 @@ figure (calibration design runs at tt, two samples). Stopping the clock at
 the MSB points as well cut 27% of the points but moved every MSB DNL by
 0.006 LSB at tt and 0.015 to 0.019 LSB at ff, so those points keep the
 running clock. A 10 ns step cap moved DNL by 0.02 LSB and was dropped.
+
+Trim DAC: mismatch of the 1.0/1.0 unit in the carry
+---------------------------------------------------
+
+The fresh-clone CI run of 29e72b5 missed dnl_msb at ss, sample 3: 0.5145
+LSB at the fourth MSB transition. The search had done its job: with the
+cell parameters of that run, cell 3 at code 8 exceeded the reference by
+0.28 uA and code 7 fell short of it. The step from code 7 to code 8 was
+0.72 LSB, not 0.5. The trim bits were single 1.0/1.0 units (1, 2 and 4 of
+them), and at the unit's low overdrive one unit's current sigma is about 6 %
+at ss, -40 C, so the carry from 7 to 8 has a sigma near 0.16 LSB. Scaling
+the units to 2.0/2.0 for a quarter of the mismatch cut the bits' current to
+0.54 of an LSB, because the kit's 2 um device is not a 1 um one at equal W/L
+(trim bench, step error 0.25 LSB at tt and ff). The bits of 1, 2 and 4 LSB
+are now strings of two 1.0/1.0 units in series, two, four and eight in
+parallel: four units' area a LSB, and the same device as the source unit at
+every corner. The strings lose about 8 % to body effect, so the steps read
+0.43 and 0.49 LSB alternately, and the half-LSB string's second unit went
+from 0.85 to 0.9 um so that no step exceeds 0.5 LSB (trim bench at tt, ss
+and ff: step error 0.071, 0.073 and 0.071 LSB). A calibration run at ss with
+three samples on 74979ca gave dnl_msb 0.25, 0.24 and 0.31 LSB.
+
+The stale trim fault
+--------------------
+
+The same CI run could not apply the planted trim fault: its patch still
+carried the 0.42/1.5 devices of the earlier sheet, so the faults check
+stopped with an error. The patch is now made against the current sheet,
+and on a patched copy the trim bench read a step error of 3.77 LSB at tt.
+
+Reference LSB across corners
+----------------------------
+
+The reference LSB is five strings of five units with the last unit of each
+at 0.58 um. In the CI run of 29e72b5 it carried 0.75 uA at ss against
+about 1.0 uA for the 1 LSB binary cell, 0.89 uA at tt and 1.22 uA at ff
+(the calibration bench's cell parameters): the shortened device does not
+track the 1 um units across corners. The search trims every cell against
+it, so the whole array moves by up to 0.25 LSB a cell, which the end-point
+LSB absorbs almost entirely, and dnl_msb stayed within its limit at every
+corner apart from the trim carry above. It is not changed.
