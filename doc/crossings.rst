@@ -68,3 +68,33 @@ the top of the swing. It stays in signoff/pending with the sign-off figure
 until it is mended. The whole and
 calibration benches were not run at the crossings, because each takes a
 quarter of an hour of a core.
+
+Crossings after the headroom rework
+-----------------------------------
+
+With the switch rail, the 1.0/1.0 source unit, the compact cascode and the
+redrawn array, the two crossings where full-scale settling had missed were
+run again at 74979ca, hot only (``signoff sim benches/crossings.toml settle
+--corner NAME --at temp=125``), with resistors and capacitors high
+(``ff_hot_low_vdd`` and ``fs_hot_rhigh``, both also corners of
+signoff/kadwell.toml for the headroom row). headroom_mv at both is judged in
+CI and given in the datasheet.
+
+==========================  ==============  ================================  =======
+Bench (row)                 Crossing        Figure                            Verdict
+==========================  ==============  ================================  =======
+settle (settle_fullscale)   ff_hot_low_vdd  11.02 ns at 125 C                 missed
+settle (settle_fullscale)   fs_hot_rhigh    7.01 ns at 125 C                  met
+settle (settle_midscale)    both            3.89 ns or less                   met
+settle (glitch, stretch)    both            7.50 and 11.23 pVs                over 5
+settle (feedthrough)        both            0.048 LSB or less                 met
+==========================  ==============  ================================  =======
+
+At ff, 1.7 V, 125 C the switch rail sits at 0.67 V and its follower recovers
+slowly: 6 ns after the full-scale edge vsw is still 8.6 mV off and moving by
+2.2 mV/ns, against 1.4 mV and 0.24 mV/ns at ss, 125 C, and every on cell's
+cascode drain follows it. The rail's shunt is a compromise between this
+crossing and ss at 125 C (doc/failures.rst, switch rail). This crossing stays
+listed here as a miss until the rail is mended. The cold halves of these
+crossings, the whole and calibration benches and the other blocks' benches
+were not run at the crossings after the rework.
