@@ -63,9 +63,9 @@ settle (feedthrough)        every crossing  0.057 LSB or less                 me
 
 Full-scale settling misses at 1.7 V and 125 C with ff and fs devices, as it
 does at ss (R15 and R23): the on switch leaves saturation at
-the top of the swing. It stays in signoff/pending with the sign-off figure
-(settle_fullscale), and the two crossings where it misses are listed here
-until it is mended. The whole and
+the top of the swing. At that commit it stood in signoff/pending with the
+sign-off figure (settle_fullscale); the rework that mended it is run at the
+crossings below. The whole and
 calibration benches were not run at the crossings, because each takes a
 quarter of an hour of a core.
 
