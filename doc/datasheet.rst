@@ -361,10 +361,9 @@ Noise estimate
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise of a comparison is an estimate from .noise at the
-operating point of one comparison (``make noise`` at f4bb059, tt devices,
-1.8 V, 125 C, schematic cells with the extracted unit array; 964c2af
-changes none of the files it reads). The calibration bench itself is
-noiseless.
+operating point of one comparison (``make noise`` at 74979ca, tt devices,
+1.8 V, 125 C, schematic cells with the extracted unit array). The
+calibration bench itself is noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -372,17 +371,21 @@ noiseless.
    * - Quantity
      - Estimate
    * - cal_b - cal_a, one unary cell against the binary segment and the
-       reference LSB, integrated to 100 times the sense node's 51 MHz pole
-     - 377 uV rms (resistors 168 uV, cells and switches 337 uV), 0.048 LSB
+       reference LSB, integrated to 100 times the sense node's 37 MHz pole
+     - 346 uV rms (resistors 140 uV, cells and switches 316 uV), 0.044 LSB
    * - preamplifier, input-referred, gain 25.1, bandwidth 119 MHz
      - 280 uV rms, 0.036 LSB
    * - total
-     - 469 uV rms, 0.060 LSB, 0.18 LSB at 3 sigma
+     - 445 uV rms, 0.057 LSB, 0.17 LSB at 3 sigma
 
 One LSB at the sense node is 0.977 uA in 8 kohm, 7.81 mV. The 3-sigma figure
 exceeds the 0.10 LSB that the DNL budget sets aside for noise, which uses up
 the budget's margin to the 0.5 LSB row. The noise that auto-zero samples onto
-the coupling capacitors is not in the estimate.
+the coupling capacitors is not in the estimate. The sense pole fell from
+51 MHz to 37 MHz with the 36 um cal switches, which puts about 0.53 pF on
+each sense node against the budget's 0.35 pF; the calibration bench's DC
+deck shows cal_b - cal_a within 0.12 mV (0.015 LSB) of its final value 24 ns
+after a full step at ss (sample 3 of the CI run of 29e72b5).
 
 Logic
 -----
