@@ -122,8 +122,8 @@ sits on outn whatever the code.
 Calibration
 -----------
 
-#. Raise en. The bias generator settles within 186 to 300 ns over the corners
-   (startup row).
+#. Raise en. The bias generator and the switch rail settle within 160 to
+   217 ns over the corners (startup row).
 #. Give start a rising edge at least 2 us later. The edge is sampled on the
    rising clock edge.
 #. Each unary cell in turn goes to one side of the 8 kohm sense pair while the
@@ -141,18 +141,22 @@ from code 8. en low aborts everything.
 Characteristics
 ---------------
 
-Every figure in the two tables below comes from the CI run of 964c2af:
-``.ci/run`` on a fresh clone with an empty HOME, which exited 0 after 37
-minutes on 8 cores with SIGNOFF OPEN for signoff/kadwell.toml (the four rows
-marked not met stand in signoff/pending) and SIGNOFF PASS for
-signoff/unit_array.toml, and whose test line was "137 passed, 0 failed".
-Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors
-high) and ff (1.9 V, 125 C, low). Rows with mismatch use fixed seeds: five
-samples on the calibration and comparator benches, three on the model bench.
-A range gives the smallest and largest sample. "Extracted array" means that
-the unit array is its extracted layout and every other block its schematic;
-signoff's own table (spec/table.md) says "on the schematic" for these rows,
-but the netlist it simulated for the unit array is the extraction.
+Every figure in the two tables below comes from the CI run of 1f8d288:
+``.ci/run`` on a fresh clone with an empty HOME and the shared lock beside
+it, which ran for 46 minutes on 8 cores (signoff/kadwell.toml 2735 s wall and
+315 CPU minutes, signoff/unit_array.toml 12 s), with SIGNOFF PASS for
+signoff/unit_array.toml and a test line of "144 passed, 0 failed". For
+signoff/kadwell.toml it ended SIGNOFF FAIL only because search_error, marked
+not met below, was not yet on signoff/pending; the row was added after the
+run, with no other change that a bench reads, so the same figures give
+SIGNOFF OPEN. Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and
+capacitors high) and ff (1.9 V, 125 C, low). Rows with mismatch use fixed
+seeds: five samples on the calibration and comparator benches, three on the
+model bench. A range gives the smallest and largest sample. "Extracted array"
+means that the unit array is its extracted layout and every other block its
+schematic; signoff's own table (spec/table.md) says "on the schematic" for
+these rows, but the netlist it simulated for the unit array is the
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -167,41 +171,41 @@ but the netlist it simulated for the unit array is the extraction.
    * - function_typical, function_corners: worst settled conversion error
        after calibration
      - 1 LSB
-     - 0.054 LSB
-     - 0.071 LSB
-     - 0.066 LSB
+     - 0.158 LSB
+     - 0.150 LSB
+     - 0.161 LSB
      - extracted array, whole
    * - output_sum: variation of the total output current from cal_done on
      - 1 LSB
-     - 1.46 LSB
-     - 1.36 LSB
-     - **2.27 LSB, not met**
+     - 0.46 LSB
+     - 0.45 LSB
+     - 0.55 LSB
      - extracted array, whole
    * - precal_blocking: output movement while the code toggles before
        calibration
      - 0.5 LSB
-     - 0.043 LSB
-     - 0.025 LSB
-     - 0.090 LSB
+     - 0.001 LSB
+     - 0.002 LSB
+     - 0.004 LSB
      - extracted array, whole
    * - dnl_msb: DNL at the 15 MSB transitions after trim, 5 samples
      - 0.5 LSB
-     - 0.23 to 0.39 LSB
-     - 0.22 to 0.42 LSB
-     - 0.22 to 0.36 LSB
+     - 0.21 to 0.33 LSB
+     - 0.22 to 0.25 LSB
+     - 0.21 to 0.38 LSB
      - extracted array, calibration
    * - dnl_msb_untrimmed: the same with every trim at code 8 (printed)
      - none
-     - 0.76 to 1.53 LSB
-     - 0.83 to 1.57 LSB
-     - 0.67 to 1.45 LSB
+     - 1.01 to 1.67 LSB
+     - 1.22 to 1.92 LSB
+     - 0.82 to 1.43 LSB
      - extracted array, calibration
    * - model_agreement: model against transistors, MSB-transition DNL, 5
        samples
      - 0.1 LSB
-     - 0.013 to 0.021 LSB
-     - 0.022 to 0.032 LSB
-     - 0.016 to 0.053 LSB
+     - 0.023 to 0.026 LSB
+     - 0.086 to 0.089 LSB
+     - 0.037 to 0.044 LSB
      - model against extracted array, calibration
    * - search_cycles: one cell's search, first and restart, 5 samples
      - 16 cycles
@@ -211,9 +215,9 @@ but the netlist it simulated for the unit array is the extraction.
      - extracted array, calibration
    * - search_error: searched code against the ideal code, 5 samples
      - 1 step
-     - 0
-     - 0
-     - 0, and **1.07 in sample 2, not met**
+     - **0.00 to 1.15 , not met**
+     - 0.00 to 0.91
+     - 0.00 to 0.96
      - extracted array, calibration
    * - cal_cycles: full calibration, 3 samples
      - 240 cycles
@@ -221,49 +225,50 @@ but the netlist it simulated for the unit array is the extraction.
      - 240
      - 240
      - model with the logic, model
+   * - glitch: mid-scale carry glitch impulse (stretch)
+     - 5 pVs
+     - 2.84 pVs
+     - 3.77 pVs
+     - 1.31 pVs
+     - extracted array, settle
+   * - sfdr: 2.112 MHz sine at -0.5 dBFS, 8192 points, 3 samples
+     - 58 dBc
+     - 64.2 to 75.1 dBc
+     - 67.3 to 76.2 dBc
+     - 66.9 to 72.5 dBc
+     - model, parameters from the model bench's block runs
+   * - startup: en to unary cell current within 0.1 LSB of final
+     - 2000 ns
+     - 191 ns
+     - 160 ns
+     - 217 ns
+     - extracted array, startup
+   * - bias_stability: worst phase margin of the bias generator's and the
+       switch rail's loops
+     - 45 deg
+     - 73.8 deg
+     - 77.9 deg
+     - 81.2 deg
+     - schematic, stability
    * - settle_fullscale: full-scale step to 0.5 LSB (ss, 1.7 V)
      - 8 ns
      -
-     - 6.36 ns at -40 C, **9.16 ns at 125 C, not met**
+     - 7.21 ns at -40 C, 7.10 ns at 125 C
      -
      - extracted array, settle
    * - settle_midscale: mid-scale carry to 0.5 LSB (ss, 1.7 V)
      - 8 ns
      -
-     - 2.12 ns at -40 C, 1.33 ns at 125 C
+     - 2.64 ns at -40 C, 3.33 ns at 125 C
      -
      - extracted array, settle
-   * - glitch: mid-scale carry glitch impulse (stretch)
-     - 5 pVs
-     - 0.92 pVs
-     - 2.55 pVs
-     - 2.40 pVs
-     - extracted array, settle
-   * - sfdr: 2.112 MHz sine at -0.5 dBFS, 8192 points, 3 samples
-     - 58 dBc
-     - 66.4 to 73.1 dBc
-     - 70.7 to 73.5 dBc
-     - 67.9 to 73.9 dBc
-     - model, parameters from the model bench's block runs
    * - power: supply power with that sine (tt, 1.8 V, 27 C)
      - 5 mW
-     - 3.46 mW (2.26 analog, 1.20 logic)
+     - 4.28 mW (3.07 analog, 1.20 logic)
      -
      -
      - extracted array on transistors, logic by OpenSTA on the routed
        netlist; power
-   * - startup: en to unary cell current within 0.1 LSB of final
-     - 2000 ns
-     - 190 ns
-     - 186 ns
-     - 300 ns
-     - extracted array, startup
-   * - bias_stability: worst phase margin of the bias loops
-     - 45 deg
-     - 86.6 deg
-     - 87.4 deg
-     - 86.0 deg
-     - schematic, stability
    * - logic_bench, logic_reset: testbench failures, unknown outputs after
        reset
      - 0
@@ -307,28 +312,36 @@ The project adds rows of its own, which the same CI run judged:
    * - trim_steps: worst departure of a trim code step from 0.5 LSB, no
        mismatch
      - 0.25 LSB
-     - 0.016 LSB
-     - 0.012 LSB
-     - 0.021 LSB
+     - 0.071 LSB
+     - 0.073 LSB
+     - 0.071 LSB
      - extracted array, trim
+   * - headroom_mv: smallest Vsd over its own vdsat of any cell's source,
+       cascode and on switch, every cell on outp and then on outn
+     - 50 mV
+     - 135 mV
+     - 100 mV
+     - 149 mV; 102 mV at ff and 71 mV at fs, both 1.7 V, 125 C, resistors
+       high
+     - extracted array, headroom
    * - comp_offset_mv: comparator residual input offset, 5 samples
      - 0.4 mV
      - 0.15 to 0.24 mV
      - 0.15 to 0.24 mV
-     - 0.10 to **0.58 mV, not met in sample 4**
+     - **0.10 to 0.58 mV, not met**
      - schematic, comparator
    * - feedthrough: output movement with code 0 or 1023 held
      - 0.1 LSB
-     - 0.038 LSB
-     - 0.029 LSB
-     - 0.041 LSB
+     - 0.048 LSB
+     - 0.043 LSB
+     - 0.060 LSB
      - extracted array, settle
    * - unary_rout: smallest unary cell output resistance over 0 to 0.65 V,
        3 samples
      - 20 Mohm
-     - 79 to 93 Mohm
-     - 79 to 86 Mohm
-     - 29 to 37 Mohm
+     - 88 to 99 Mohm
+     - 81 to 88 Mohm
+     - 65 to 71 Mohm
      - extracted array, model bench block runs
    * - cell_spread: largest untrimmed cell current's distance from the
        array mean, cascode drains at 0.55 V, 5 samples
@@ -347,12 +360,18 @@ whose mismatch draw equals that of its calibration deck.
 Area
 ----
 
-The drawn unit array (15 unary sources and cascodes in common centroid with
-a ring of dummies) measures 34,964 um2 (area_unit_array, its bounding box in
-the same CI run). It is DRC clean and LVS matched in its own configuration
-(signoff/unit_array.toml, SIGNOFF PASS). The logic's standard cells take
-7,443 um2 after routing (the flow bench's run in the same CI run). The rest
-of the analog core is not drawn, so no total area is given.
+The drawn unit array measures 17,619 um2 (area_unit_array, its bounding box
+in the same CI run), against 34,964 um2 for the first drawing. Each cell's 60
+source units stand in four segments of 15 in common centroid with a ring of
+dummies, and the 15 compact cascodes stand in a row at the edge that faces
+the switches, between n-tap rows, so each cascode drain carries 7.6 to
+8.1 fF of wiring and each source drain 40 to 75 fF (``make extract``). It
+is DRC clean and LVS matched in its own configuration
+(signoff/unit_array.toml, SIGNOFF PASS). The switch rail's decoupling takes
+23 MIM capacitors of 22.2 x 22.2 um (about 11,300 um2 of MIM), which are not
+drawn yet. The logic's standard cells take 7,443 um2 after routing (the flow
+bench's run in the same CI run). The rest of the analog core is not drawn,
+so no total area is given.
 
 .. image:: unit_array.png
 
@@ -428,7 +447,7 @@ Plots
 -----
 
 Each plot is made by ``make plots`` from the folders of the CI run of
-964c2af (the plot titles name the clone the run used).
+1f8d288 (the plot titles name the clone the run used).
 
 DNL at the 15 MSB transitions after trim and with every trim at code 8, at
 each corner and for each of the five samples (calibration bench, extracted
@@ -436,30 +455,29 @@ array):
 
 .. image:: dnl_msb.png
 
-Full-scale steps at ss, 1.7 V, 125 C, where settle_fullscale is not met
-(settle bench, extracted array):
+Full-scale steps at ss, 1.7 V, 125 C (settle bench, extracted array):
 
 .. image:: settle_fullscale.png
 
 Spectrum of the model's 8192-point sine in the sample with the lowest sfdr,
-tt sample 2 at 66.4 dBc (model bench):
+tt sample 1 at 64.2 dBc (model bench):
 
 .. image:: sine_spectrum.png
 
 Limits not met
 --------------
 
-Four rows stay open in signoff/pending, each with its recorded attempts in
+Two rows stay open in signoff/pending, each with its recorded attempts in
 doc/failures.rst:
 
-- output_sum is 1.36 to 2.27 LSB against 1 LSB. The hand-over at cal_done
-  kicks the cascode bias, which relaxes over about 70 ns (R29).
-- search_error is 1.07 steps in one of the five ff samples, where the
-  comparator's residual offset (comp_offset_mv, 0.58 mV in another ff sample)
-  is as large as the margin of the cell's last code.
-- settle_fullscale is 9.16 ns at ss, 1.7 V, 125 C, against 8 ns, because
-  the on switch leaves saturation at the top of the swing (R15, R23).
+- search_error is 1.149 steps in one of the five tt samples. Both searches
+  end one code under the ideal code, whose step from the code below is
+  0.57 LSB, so a one-code miss reads more than one nominal 0.5 LSB step
+  (R36).
 - comp_offset_mv is 0.58 mV in one ff sample against the project's 0.4 mV.
 
+The sign-off runs take 315 CPU minutes against the budget of 180, which
+signoff/pending lists as cpu_budget (R38). Full-scale settling misses at the
+crossing ff, 1.7 V, 125 C, resistors high (11.0 ns, doc/crossings.rst).
 The noise estimate is over its budget line (R31), and the planted cascode
 fault moves the model's output resistance but not its sfdr (R32).
