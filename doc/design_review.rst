@@ -418,7 +418,11 @@ their rows say so.
        at ss, 125 C, against 0.35 V) and the cascode one 64/1.0 lvt device a
        cell, biased by a 9/1.0 diode that splits the room under the rail.
        The project row headroom_mv holds every source, cascode and on switch
-       at least 50 mV over its own vdsat.
+       at least 50 mV over its own vdsat. In the CI run of 1f8d288:
+       headroom_mv 71 to 149 mV over the five corners, settle_fullscale 7.21
+       and 7.10 ns at ss, -40 C and 125 C, output_sum 0.45 to 0.55 LSB. At
+       the crossing ff, 1.7 V, 125 C full-scale settling still takes 11.0 ns
+       (doc/crossings.rst).
      - headroom bench, headroom_mv at tt, ss, ff and the crossings
        ff_hot_low_vdd and fs_hot_rhigh; settle bench at ss, both
        temperatures; settle at the crossings in doc/crossings.rst; whole
@@ -463,7 +467,9 @@ their rows say so.
        points). The startup bench stops at 600 ns instead of 1500 ns, cell
        0's trim codes are read with the clock stopped, and .ci/run prints
        each configuration's CPU time and the run minutes bench by bench. The
-       budget of 180 CPU minutes is not met yet.
+       CI run of 1f8d288 took 315 CPU minutes for signoff/kadwell.toml, of
+       which the 15 calibration runs took about 210 (46 minutes on 8 cores),
+       so the budget of 180 CPU minutes is not met.
      - .ci/run's time lines; the cpu_budget row of signoff/pending
    * - R39
      - The README did not open with a table of results.
@@ -482,10 +488,14 @@ their rows say so.
        on vsw and a damped loop, and the settle bench prints the rail's jump
        at a full-scale step, what is left of it 6 ns after the edge and its
        steepest slope from then on. With the compact cascodes the d nodes
-       carry about 8 fF of wiring each. The rail's tail still costs up to
-       about 0.9 uA at 6 ns at some corners by the estimate
-       Cd times slope, so the rail meets the output requirement only through
-       the settling rows, not by the plan's margin.
+       carry about 8 fF of wiring each. In the CI run of 1f8d288 the rail
+       jumps by 40 to 56 mV at a full-scale step and, 6 ns later, moves by
+       0.24 mV/ns at ss, 125 C and 0.39 mV/ns at ff (about 0.14 and 0.23 uA
+       on 0.6 pF of d nodes), but by 0.56 mV/ns at tt and 0.77 mV/ns at ss,
+       -40 C (about 0.34 and 0.46 uA); at the crossing ff, 1.7 V, 125 C it is
+       2.2 mV/ns. By this estimate the requirement holds only at ss, 125 C
+       and ff. The settling rows are met at ss; the
+       crossing ff, 1.7 V, 125 C is not (doc/crossings.rst).
      - settle bench (settle_fullscale, feedthrough, the vsw figures), whole
        bench (output_sum, sum_step_lsb, sum_drift_lsb), power
    * - R41
