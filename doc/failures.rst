@@ -702,3 +702,29 @@ track the 1 um units across corners. The search trims every cell against
 it, so the whole array moves by up to 0.25 LSB a cell, which the end-point
 LSB absorbs almost entirely, and dnl_msb stayed within its limit at every
 corner apart from the trim carry above. It is not changed.
+
+search_error after the trim rework
+----------------------------------
+
+In the CI run of 1f8d288 search_error read 1.149 steps in tt sample 2: both
+searches of cell 0 ended on code 8 where the ideal code is 9, and that
+cell's own step from 8 to 9 is 0.57 LSB, so the one-code miss counts as
+1.149 nominal 0.5 LSB steps. Three other samples missed by one code on a
+smaller step (0.91 to 0.96 steps). With the two-unit trim strings the steps
+alternate near 0.43 and 0.49 LSB, and mismatch lifts a single cell's half-LSB
+step above 0.5 LSB. This is the reading that R36 of doc/design_review.rst
+describes; the row stays on signoff/pending until search_error is read in
+codes.
+
+CI time after the headroom rework
+---------------------------------
+
+The CI run of 1f8d288 took 46 minutes on 8 cores: signoff/kadwell.toml took
+2735 s of wall time and 315 CPU minutes by GNU time over the whole
+``signoff run`` (18,745 s user, 147 s system), against the budget of 180.
+By their run folders the 15 calibration runs took 225 minutes, the three
+whole runs 29, the five settle runs 19, the model bench 11 and its cascode
+fault 12; with eight runs on eight cores these folder times run somewhat
+over the CPU time. The startup bench now takes about a minute a run. The
+calibration runs stay the bulk, each about 8 minutes of its logic deck and 6
+of its DC-point deck.
