@@ -726,5 +726,5 @@ By their run folders the 15 calibration runs took 225 minutes, the three
 whole runs 29, the five settle runs 19, the model bench 11 and its cascode
 fault 12; with eight runs on eight cores these folder times run somewhat
 over the CPU time. The startup bench now takes about a minute a run. The
-calibration runs stay the bulk, each about 8 minutes of its logic deck and 6
-of its DC-point deck.
+calibration runs stay the bulk, each about 8.5 minutes of its logic deck and 7
+of its DC-point deck on the loaded machine (tt, sample 1).
