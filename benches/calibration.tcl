@@ -105,8 +105,8 @@ foreach word [list $trims $mid] {
 # with the pedestals on), and each binary cell alone on outp. In the first
 # state another cell sits alone on cal_a at the same time (its current near
 # the calibration node voltage). Changing the trim word kicks vbp and vbc,
-# which relax with a time constant of up to 70 ns, so each state starts with
-# 30 cycles of settling. Clocking only the cycle that moves the switches
+# so each state starts with 30 cycles of settling, chosen when they relaxed
+# with a time constant of up to 70 ns, before the vbp replica was strengthened. Clocking only the cycle that moves the switches
 # keeps the long settling cheap and the readings free of clock feedthrough.
 set places [dict create]
 set states {{0 0} {1 0} {2 0} {4 0} {8 0} {0 1}}
