@@ -64,9 +64,11 @@ if {[lindex $codes 0] != [runs::cell_code $trims 0]} {
 # trim codes against the reference with the pedestal off, then the 32 codes
 # around the MSB transitions trimmed and with every trim at mid code. The
 # trim bits are not latched, so the 16 trim codes run with the clock stopped
-# after the one cycle that moves cell 0 to cal_a. The MSB points keep the
-# clock running: read with it stopped they moved by up to 0.019 LSB at ff,
-# 125 C, away from the model.
+# after the one cycle that moves cell 0 to cal_a. The trimmed MSB points keep
+# the clock running: read with it stopped they moved by up to 0.019 LSB at
+# ff, 125 C, away from the model. The untrimmed ones, which only show the
+# spread that the trim must cover, stop it after the cycle that moves the
+# switches.
 set mid 0
 for {set i 0} {$i < 15} {incr i} {
     set mid [expr {$mid | (8 << (4 * $i))}]
@@ -92,22 +94,26 @@ set hold $runs::dc_hold
 # kick on vbc and vbp relaxes with a time constant of about 70 ns at ss, -40 C
 # (doc/failures.rst, output sum after the hand-over), and with 12 cycles a
 # doubled hold moved no MSB transition by more than 0.009 LSB (make dc-hold)
-foreach word [list $trims $mid] {
-    lappend segments [dict create cycles 12 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped 1]
+foreach word [list $trims $mid] clock [list {} 1] {
+    set lead [dict create cycles 12 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped 1]
+    if {$clock ne ""} {
+        dict set lead clock $clock
+    }
+    lappend segments $lead
     foreach code $codes_dc {
-        lappend segments [dict create cycles $hold unary [expr {(1 << ($code >> 6)) - 1}] \
-            binary [expr {$code & 63}] cal_sel 0 cal_bin 0 trims $word ped 1]
+        lappend segments [dict replace $lead cycles $hold unary [expr {(1 << ($code >> 6)) - 1}] \
+            binary [expr {$code & 63}]]
     }
 }
 
-# Cell parameters for the model, same instances: each unary cell alone on
-# outp in six trim states (trim 0, each bit alone in every cell, then trim 0
-# with the pedestals on), and each binary cell alone on outp. In the first
-# state another cell sits alone on cal_a at the same time (its current near
-# the calibration node voltage). Changing the trim word kicks vbp and vbc,
-# so each state starts with 30 cycles of settling, chosen when they relaxed
-# with a time constant of up to 70 ns, before the vbp replica was strengthened. Clocking only the cycle that moves the switches
-# keeps the long settling cheap and the readings free of clock feedthrough.
+# Cell parameters for the model, same instances. At trim 0 each unary cell
+# sits alone on outp while another sits alone on cal_a (its current near the
+# calibration node voltage), then each binary cell alone on outp. The trim
+# steps and the pedestal come from every cell's current through its outn
+# switch with all cells on outn, in six states: trim 0, each bit alone in
+# every cell, and trim 0 with the pedestals on. Changing the trim word kicks
+# vbp and vbc, so each state settles for 30 cycles, with the clock only in the
+# first, which keeps the long settling cheap and free of clock feedthrough.
 set places [dict create]
 set states {{0 0} {1 0} {2 0} {4 0} {8 0} {0 1}}
 foreach state $states {
@@ -117,22 +123,20 @@ foreach state $states {
         set word [expr {$word | ($code << (4 * $i))}]
     }
     set zero [dict create unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped $pedestal clock 1]
+    dict set places outn $state [llength $segments]
     lappend segments [dict replace $zero cycles 30]
+    if {$state ne {0 0}} {
+        continue
+    }
     for {set cell 0} {$cell < 15} {incr cell} {
         dict set places $state $cell [llength $segments]
-        if {$state eq {0 0}} {
-            lappend segments [dict replace $zero cycles [expr {$hold + 1}] unary [expr {1 << $cell}] \
-                cal_sel [expr {1 << (($cell + 7) % 15)}]]
-            dict set places cal [expr {($cell + 7) % 15}] [expr {[llength $segments] - 1}]
-        } else {
-            lappend segments [dict replace $zero cycles $hold unary [expr {1 << $cell}]]
-        }
+        lappend segments [dict replace $zero cycles [expr {$hold + 1}] unary [expr {1 << $cell}] \
+            cal_sel [expr {1 << (($cell + 7) % 15)}]]
+        dict set places cal [expr {($cell + 7) % 15}] [expr {[llength $segments] - 1}]
     }
-    if {$state eq {0 0}} {
-        for {set cell 0} {$cell < 6} {incr cell} {
-            dict set places binary $cell [llength $segments]
-            lappend segments [dict replace $zero cycles $hold binary [expr {1 << $cell}]]
-        }
+    for {set cell 0} {$cell < 6} {incr cell} {
+        dict set places binary $cell [llength $segments]
+        lappend segments [dict replace $zero cycles $hold binary [expr {1 << $cell}]]
     }
 }
 dict set places full [expr {$trimmed_first + $count - 1}]

@@ -18,12 +18,17 @@ proc cells::at {column index} {
     return [lindex [dict get $level $column] $index]
 }
 
-# Places holds the segment of each reading: by trim state ({code pedestal})
-# and cell, cal and binary by cell, full (code 1023) and empty (code 0)
+# Places holds the segment of each reading: {0 0} (trim 0), cal and binary by
+# cell, outn by trim state ({code pedestal}), full (code 1023) and empty
+# (code 0)
 proc cells::write_parameters {path table segments places} {
     variable level
     set level {}
-    foreach column {iload_p iload_n isense_a isense_b vout_p vout_n vcal_a vcal_b} {
+    set columns {iload_p iload_n isense_a isense_b vout_p vout_n vcal_a vcal_b}
+    for {set cell 0} {$cell < 15} {incr cell} {
+        lappend columns icell$cell
+    }
+    foreach column $columns {
         dict set level $column [runs::segment_levels $table $column $segments 0]
     }
 
@@ -47,11 +52,12 @@ proc cells::write_parameters {path table segments places} {
         } else {
             lappend rout inf
         }
+        set zero_i [cells::at icell$cell [dict get $places outn {0 0}]]
         for {set bit 0} {$bit < 4} {incr bit} {
-            set step [expr {[cells::at iload_p [dict get $places [list [expr {1 << $bit}] 0] $cell]] - $low_i}]
+            set step [expr {[cells::at icell$cell [dict get $places outn [list [expr {1 << $bit}] 0]]] - $zero_i}]
             lappend lines [format "unary_step %d %d %.6e" $cell $bit $step]
         }
-        set step [expr {[cells::at iload_p [dict get $places {0 1} $cell]] - $low_i}]
+        set step [expr {[cells::at icell$cell [dict get $places outn {0 1}]] - $zero_i}]
         lappend lines [format "unary_pedestal %d %.6e" $cell $step]
     }
     for {set cell 0} {$cell < 6} {incr cell} {

@@ -127,17 +127,13 @@ proc runs::pins {{clock ""} {enable ""}} {
     return $pins
 }
 
-# The clock of a segmented run. A segment with a clock key gets only that
-# many cycles of clock at its start and none after, so the drivers hold their
-# switches statically and the simulator takes long steps through the rest;
-# the others get a clock in every cycle, as pins.spice gives it.
-proc runs::segment_clock {segments first} {
+# A clock that runs only in the given bursts of cycles, each {first count},
+# and stays low between them
+proc runs::clock_bursts {bursts} {
     set points {"0 0"}
-    set n $first
-    foreach segment $segments {
-        set cycles [dict get $segment cycles]
-        set clocked [expr {[dict exists $segment clock] ? [dict get $segment clock] : $cycles}]
-        for {set k $n} {$k < $n + $clocked} {incr k} {
+    foreach burst [lsort -integer -index 0 $bursts] {
+        lassign $burst first count
+        for {set k $first} {$k < $first + $count} {incr k} {
             set begin [expr {[schedule::rise $k] - $schedule::edge / 2}]
             set end [expr {$begin + $schedule::period / 2}]
             foreach {t level} [list $begin 0 [expr {$begin + $schedule::edge}] {{vdd}} \
@@ -145,9 +141,24 @@ proc runs::segment_clock {segments first} {
                 lappend points [format "%.6gn %s" [expr {$t * 1e9}] $level]
             }
         }
-        incr n $cycles
     }
     return [runs::pins "vclk clk_source 0 pwl(\n+ [join $points "\n+ "]\n+ )"]
+}
+
+# The clock of a segmented run. A segment with a clock key gets only that
+# many cycles of clock at its start and none after, so the drivers hold their
+# switches statically and the simulator takes long steps through the rest;
+# the others get a clock in every cycle, as pins.spice gives it.
+proc runs::segment_clock {segments first} {
+    set bursts {}
+    set n $first
+    foreach segment $segments {
+        set cycles [dict get $segment cycles]
+        set clocked [expr {[dict exists $segment clock] ? [dict get $segment clock] : $cycles}]
+        lappend bursts [list $n $clocked]
+        incr n $cycles
+    }
+    return [runs::clock_bursts $bursts]
 }
 
 # Settled value of a column at the end of every segment: the mean over the
@@ -201,6 +212,15 @@ namespace eval runs {
     variable restart_time [expr {450e-9 + 2460e-9}]
     variable idle_end 420e-9
 
+    # The clock sets the drivers' latches in the first cycles, then stops
+    # while the bias starts and runs again from cycle 30 (305 ns), 15 cycles
+    # before the start. A cycle with the clock running costs the simulator
+    # about nine times one with it stopped. Both runs are compared for their
+    # mismatch draw at seed_time, before the clock runs again in either.
+    variable clock_first 4
+    variable clock_again 30
+    variable seed_time 290e-9
+
     # Cycles each DC point is held; its mean is taken over the last 4 ns.
     # KADWELL_DC_HOLD lengthens it for the check that the points have settled.
     variable dc_hold 2
@@ -232,8 +252,12 @@ proc runs::calibration {name stop} {
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend codes [static_source code$bit 0]
     }
+    variable clock_first
+    variable clock_again
+    set last [expr {[schedule::next_rise $stop] + 1}]
+    set clock [runs::clock_bursts [list [list 0 $clock_first] [list $clock_again [expr {$last - $clock_again}]]]]
     set body [join [list \
-        ".include [file join $runs::root benches pins.spice]" \
+        $clock \
         "vstart start_source 0 pwl($start)" \
         "rstart start_source start 50" \
         {*}$codes \
@@ -274,6 +298,14 @@ proc runs::levels {name segments {probes 0}} {
         }
         lappend lets "let vout_p = v(outp)" "let vcal_a = v(xdut.cal_a)" "let vcal_b = v(xdut.cal_b)"
         append columns " vout_p vcal_a vcal_b"
+
+        # Each unary cell's current through its outn switch
+        for {set cell 0} {$cell < 15} {incr cell} {
+            set device "@m.xdut.xsteer$cell.xmoutn.msky130_fd_pr__pfet_01v8_lvt\[id\]"
+            append saves " $device"
+            lappend lets "let icell$cell = $device"
+            append columns " icell$cell"
+        }
     }
     set pins ".include [file join $runs::root benches pins.spice]"
     foreach segment $segments {
@@ -306,8 +338,8 @@ proc runs::levels {name segments {probes 0}} {
 # Both runs start with every cell on outn, trims at 0 and pedestals off until
 # the start. Equal outn there shows that both drew the same mismatch.
 proc runs::seed_check {calibration levels} {
-    variable idle_end
-    set at [expr {$idle_end - 10e-9}]
+    variable seed_time
+    set at $seed_time
     set first [measure::sample [measure::column $calibration time] [measure::column $calibration vout_n] $at]
     set second [measure::sample [measure::column $levels time] [measure::column $levels vout_n] $at]
     set difference [expr {abs($first - $second)}]
@@ -320,5 +352,7 @@ proc runs::seed_check {calibration levels} {
 # The idle state before calibration, as a first segment lasting to idle_end
 proc runs::idle_segment {} {
     variable idle_end
-    return [dict create cycles [schedule::next_rise $idle_end] unary 0 binary 0 cal_sel 0 cal_bin 0 trims 0 ped 0]
+    variable clock_first
+    return [dict create cycles [schedule::next_rise $idle_end] unary 0 binary 0 cal_sel 0 cal_bin 0 trims 0 ped 0 \
+        clock $clock_first]
 }
