@@ -16,7 +16,9 @@ proc microamps {amps} {
 # The bench pins with a clock that runs only in bursts. en is high from the
 # operating point on, so the runs start near the settled bias and skip the
 # start-up. Between bursts the drivers hold their switches statically, so the
-# currents read there are DC values free of clock feedthrough.
+# currents read there are DC values free of clock feedthrough. One cycle is
+# enough to latch static data, and every clocked cycle costs about nine times
+# the time points of a stopped one.
 proc pins {bursts} {
     global period
     set points {"0 0"}
@@ -108,7 +110,7 @@ set load_high 1e-3
 set sense_current [expr {64 * $lsb}]
 set sweep_end [dict get [lindex $points [expr {$sweep_points - 1}]] end]
 set lines [list \
-    [pins [list {5.1e-9 4} [list [expr {$pedestal_time + 5e-9}] 3]]] \
+    [pins [list {5.1e-9 1} [list [expr {$pedestal_time + 5e-9}] 3]]] \
     [bit_sources $trim_events trim 60] \
     [bit_sources [point_events $points ped] ped_on 1 0] \
     [level_source vsweep sweep [point_events $points volts]] \
@@ -320,7 +322,7 @@ proc core_body {} {
 set steps_at [dict create outp 60e-9 outn 80e-9 cal_a 100e-9 cal_b 140e-9]
 set step_ends [dict create outp 80e-9 outn 100e-9 cal_a 140e-9 cal_b 180e-9]
 set step_sizes [dict create outp 50e-6 outn 50e-6 cal_a 6.25e-6 cal_b 6.25e-6]
-set lines [list [pins {{5.1e-9 4}}]]
+set lines [list [pins {{5.1e-9 1}}]]
 for {set i 0} {$i < 15} {incr i} {
     lappend lines [static_source d_unary$i [expr {$i >= 1 && $i <= 7}]]
     lappend lines [static_source cal_sel$i [expr {$i == 0}]]
@@ -344,7 +346,7 @@ lappend lines \
     ".control" \
     "set num_threads=1" \
     "save v(outp) v(outn) v(cal_a) v(cal_b)" \
-    "tran 0.5n [at [expr {[dict get $step_ends cal_b] + 1e-9}]] 0 0.2n" \
+    [runs::tran [expr {[dict get $step_ends cal_b] + 1e-9}]] \
     "let volts_p = v(outp)" \
     "let volts_n = v(outn)" \
     "let volts_a = v(cal_a)" \
