@@ -14,7 +14,10 @@ set nominal 0
 for {set i 0} {$i < 15} {incr i} {
     set nominal [expr {$nominal | (7 << (4 * $i))}]
 }
-set segments [list [runs::idle_segment]]
+# The clock runs only over the first cycles of the start-up, which sets every
+# latch, and stops until the warm-up cycles; a stopped cycle costs a tenth of
+# the time points of a clocked one
+set segments [list [dict replace [runs::idle_segment] clock 3]]
 set warm [dict create cycles 4 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $nominal ped 1]
 lappend segments $warm
 foreach code [schedule::sine_codes $samples] {
@@ -28,7 +31,7 @@ set end [schedule::rise [expr {$first + $samples}]]
 set current [measure::window_mean [measure::column $run time] [measure::column $run isupply] $begin $end]
 set analog [expr {$current * $vdd * 1e3}]
 
-# Routed logic power at the typical Liberty corner, from its own flow run
+# Logic power at the typical Liberty corner, from its own flow run
 if {[catch {exec tclsh [file join $runs::root benches logic_power.tcl] [file join [runs::dir] logic_power] 2>@1} output]} {
     puts stderr $output
     exit 1
