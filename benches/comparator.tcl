@@ -6,7 +6,9 @@ source [file join [file dirname [file normalize [info script]]] runs.tcl]
 set vdd $env(SIGNOFF_VDD)
 
 # One comparison is four cycles from E0: auto-zero in the first two, the latch
-# fired in the fourth, the decision read just before the next E0.
+# fired in the fourth, the decision read just before the next E0. The 0.05 ns
+# step of the run is also its step cap, which the decisions next to the trip
+# point need.
 set period 10e-9
 set first 10e-9
 set sense_resistance 8e3

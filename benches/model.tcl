@@ -16,9 +16,11 @@ proc microamps {amps} {
 # The bench pins with a clock that runs only in bursts. en is high from the
 # operating point on, so the runs start near the settled bias and skip the
 # start-up. Between bursts the drivers hold their switches statically, so the
-# currents read there are DC values free of clock feedthrough. One cycle is
-# enough to latch static data, and every clocked cycle costs about nine times
-# the time points of a stopped one.
+# currents read there are DC values free of clock feedthrough. A clocked
+# cycle costs about nine times the time points of a stopped one, so the first
+# burst is the single cycle that latches the static data. The pedestal burst
+# keeps its three cycles because the pedestal is read while the bias still
+# relaxes from them, and a single cycle moves it by about 3%.
 proc pins {bursts} {
     global period
     set points {"0 0"}
@@ -294,7 +296,10 @@ foreach side {a b} {
 # The core's own wiring at the top level, so that bench sources reach the
 # sense nodes: cell 0 on cal_a at trial code 8, the binary cells and the
 # reference on cal_b, cells 1 to 7 on outp and 8 to 14 on outn, the
-# comparator amplifying, as in a comparison of the search
+# comparator amplifying, as in a comparison of the search. The steps need no
+# step cap of their own: with the 2 ns cap of the other runs the capacitances
+# come within 0.05% of those of a 0.2 ns cap, which cost five points a
+# nanosecond over the whole run.
 proc core_body {} {
     set handle [open [file join $runs::root spice kadwell_analog.spice] r]
     set text [read $handle]
@@ -386,7 +391,9 @@ dict for {node names} $node_names {
 
 # Comparisons of four cycles as in the comparator bench, at the calibration
 # common mode only: a coarse approach, then steps of 0.1 mV through the
-# middle, each after a comparison of 10 mV that leaves a high decision
+# middle, each after a comparison of 10 mV that leaves a high decision. The
+# 0.05 ns step of the run is also its step cap, and the decisions next to the
+# trip point need it: a 0.1 ns cap flipped the decision at -0.1 mV at tt.
 set fine {}
 for {set k -8} {$k <= 8} {incr k} {
     lappend fine [expr {$k * 0.1e-3}]
