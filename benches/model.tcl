@@ -16,7 +16,11 @@ proc microamps {amps} {
 # The bench pins with a clock that runs only in bursts. en is high from the
 # operating point on, so the runs start near the settled bias and skip the
 # start-up. Between bursts the drivers hold their switches statically, so the
-# currents read there are DC values free of clock feedthrough.
+# currents read there are DC values free of clock feedthrough. A clocked
+# cycle costs about nine times the time points of a stopped one, so the first
+# burst is the single cycle that latches the static data. The pedestal burst
+# keeps its three cycles because the pedestal is read while the bias still
+# relaxes from them, and a single cycle moves it by about 3%.
 proc pins {bursts} {
     global period
     set points {"0 0"}
@@ -108,7 +112,7 @@ set load_high 1e-3
 set sense_current [expr {64 * $lsb}]
 set sweep_end [dict get [lindex $points [expr {$sweep_points - 1}]] end]
 set lines [list \
-    [pins [list {5.1e-9 4} [list [expr {$pedestal_time + 5e-9}] 3]]] \
+    [pins [list {5.1e-9 1} [list [expr {$pedestal_time + 5e-9}] 3]]] \
     [bit_sources $trim_events trim 60] \
     [bit_sources [point_events $points ped] ped_on 1 0] \
     [level_source vsweep sweep [point_events $points volts]] \
@@ -292,7 +296,10 @@ foreach side {a b} {
 # The core's own wiring at the top level, so that bench sources reach the
 # sense nodes: cell 0 on cal_a at trial code 8, the binary cells and the
 # reference on cal_b, cells 1 to 7 on outp and 8 to 14 on outn, the
-# comparator amplifying, as in a comparison of the search
+# comparator amplifying, as in a comparison of the search. The steps need no
+# step cap of their own: with the 2 ns cap of the other runs the capacitances
+# come within 0.05% of those of a 0.2 ns cap, which cost five points a
+# nanosecond over the whole run.
 proc core_body {} {
     set handle [open [file join $runs::root spice kadwell_analog.spice] r]
     set text [read $handle]
@@ -320,7 +327,7 @@ proc core_body {} {
 set steps_at [dict create outp 60e-9 outn 80e-9 cal_a 100e-9 cal_b 140e-9]
 set step_ends [dict create outp 80e-9 outn 100e-9 cal_a 140e-9 cal_b 180e-9]
 set step_sizes [dict create outp 50e-6 outn 50e-6 cal_a 6.25e-6 cal_b 6.25e-6]
-set lines [list [pins {{5.1e-9 4}}]]
+set lines [list [pins {{5.1e-9 1}}]]
 for {set i 0} {$i < 15} {incr i} {
     lappend lines [static_source d_unary$i [expr {$i >= 1 && $i <= 7}]]
     lappend lines [static_source cal_sel$i [expr {$i == 0}]]
@@ -344,7 +351,7 @@ lappend lines \
     ".control" \
     "set num_threads=1" \
     "save v(outp) v(outn) v(cal_a) v(cal_b)" \
-    "tran 0.5n [at [expr {[dict get $step_ends cal_b] + 1e-9}]] 0 0.2n" \
+    [runs::tran [expr {[dict get $step_ends cal_b] + 1e-9}]] \
     "let volts_p = v(outp)" \
     "let volts_n = v(outn)" \
     "let volts_a = v(cal_a)" \
@@ -384,7 +391,9 @@ dict for {node names} $node_names {
 
 # Comparisons of four cycles as in the comparator bench, at the calibration
 # common mode only: a coarse approach, then steps of 0.1 mV through the
-# middle, each after a comparison of 10 mV that leaves a high decision
+# middle, each after a comparison of 10 mV that leaves a high decision. The
+# 0.05 ns step of the run is also its step cap, and the decisions next to the
+# trip point need it: a 0.1 ns cap flipped the decision at -0.1 mV at tt.
 set fine {}
 for {set k -8} {$k <= 8} {incr k} {
     lappend fine [expr {$k * 0.1e-3}]
