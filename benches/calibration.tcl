@@ -128,9 +128,11 @@ foreach state $states {
     if {$state ne {0 0}} {
         continue
     }
+    # The sense node takes about 40 ns to settle to 5 nA after a cell joins
+    # it from empty, so these readings are held three cycles longer
     for {set cell 0} {$cell < 15} {incr cell} {
         dict set places $state $cell [llength $segments]
-        lappend segments [dict replace $zero cycles [expr {$hold + 1}] unary [expr {1 << $cell}] \
+        lappend segments [dict replace $zero cycles [expr {$hold + 3}] unary [expr {1 << $cell}] \
             cal_sel [expr {1 << (($cell + 7) % 15)}]]
         dict set places cal [expr {($cell + 7) % 15}] [expr {[llength $segments] - 1}]
     }
