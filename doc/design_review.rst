@@ -94,7 +94,7 @@ names the test or run that covers it. A row whose run is not built yet says so.
        sign inverted (logic_bench).
      - the [[fault]] entries of signoff/kadwell.toml and
        signoff/unit_array.toml; the cascode fault is caught by the project
-       row unary_rout, not by sfdr (R32)
+       row headroom_mv, not by sfdr (R32)
    * - R10
      - The CPU time table left out the whole bench's wait for bias start-up and
        the faults.
@@ -367,10 +367,14 @@ The model, the logic's flow and the noise estimate added three findings.
        moves the model's sfdr: four slips left the cells at 1 to 10 Mohm and
        sfdr at 81.3 dBc, since 58 dBc needs some tens of kilohms per cell.
      - medium
-     - The fault (a standard-threshold cascode diode) is caught by the
-       project row unary_rout, the smallest unary output resistance of the
-       model bench's block runs, held to the budget's 20 Mohm.
-     - model bench, unary_rout at every corner; the cascode_triode fault
+     - The fault (the cascode diode drawn with W and L swapped) fails the
+       project row headroom_mv on the short headroom bench: the cascodes'
+       Vsd falls 148 mV under their vdsat at tt. It also drops the project
+       row unary_rout, the smallest unary output resistance of the model
+       bench's block runs, to 2.8 Mohm against the budget's 20 (tt, patched
+       copy).
+     - headroom bench, headroom_mv at every corner; model bench, unary_rout;
+       the cascode_triode fault
    * - R33
      - The flow budgets comp_out at 6 ns after the clock edge that raises
        comp_fire (2 ns out of the logic, 4 ns for the latch and the SR

@@ -728,3 +728,61 @@ fault 12; with eight runs on eight cores these folder times run somewhat
 over the CPU time. The startup bench now takes about a minute a run. The
 calibration runs stay the bulk, each about 8.5 minutes of its logic deck and 7
 of its DC-point deck on the loaded machine (tt, sample 1).
+
+Calibration bench: the first reading on the sense node
+------------------------------------------------------
+
+The model's cells showed output resistances of 3 to 17 Mohm at ss from the
+two points outp against cal_a, and cell 7 always the lowest, while the model
+bench's block runs gave over 80 Mohm. Cell 7 is the one that joins cal_a
+first, from an empty sense node, and the sense node then took about 40 ns to
+come within 5 nA (tt sample 20001: 58.475 uA read over 26 to 30 ns after the
+segment start against about 58.513 uA settled). That reading was 0.04 to
+0.06 LSB low, and model_agreement read 0.086 to 0.089 LSB at ss in every
+sample of the CI run of 1f8d288, the worst at transition 8, where cell 7
+turns on. The unary readings are now held three cycles longer (five in
+all, the clock only in the first). In a calibration design run at ss, five
+samples, on the deck of 1ce50ad, the same searches gave output resistances
+of 87 to 147 Mohm and model_agreement 0.003 to 0.055 LSB.
+
+CI time: where the time points go
+---------------------------------
+
+The calibration deck of tt sample 1, cut at 700 ns and run by hand with
+``rusage all``, took 3164 accepted and 690 rejected time points and 16,382
+Newton iterations, three quarters of its time in loading the models of the
+1356 transistors. A cycle with the clock running costs about 45 time
+points, nearly all at the corners of the clock's edges, where ngspice cuts
+its step to a tenth of the corner spacing and then doubles it back. A cycle
+with the clock stopped costs about five. These did not serve (the same
+700 ns deck unless said):
+
+* Device bypass (``.options bypass=1``) took 26% less time for the same
+  iterations, but moved outn at 410 ns by 0.79 mV, more than an LSB.
+* A looser truncation tolerance (xtrtol 14, 25 and 50) saved 15, 24 and 28%
+  of the iterations. With 25, a calibration design run at tt (seeds 20001
+  and 20002) searched other codes in three cells, and the DC-point deck read
+  the pedestal steps 21% high, so model_agreement read 0.47 and 0.18 LSB.
+* chgtol 1e-13 saved 23% of the iterations, but the searched codes changed
+  in 5 of the 30 cells of the same two runs and the DC levels moved by up
+  to 0.009 LSB.
+* A smooth clock (the tanh of a sine, 0.18 ns edges) halved the iterations
+  only because the simulator stepped over its edges (time points at 989.3
+  and 991.3 ns around the falling edge at 990.1 ns): the drivers latched
+  wrong codes and the DC points read MSB DNL of 60 LSB. With a breakpoint
+  at each edge it took 3.4 times the iterations of the PWL clock.
+* Gear integration took 30% more time points, and abstol 1e-10 changed
+  nothing.
+
+What did serve cuts cycles with the clock running. The calibration deck
+holds the clock still from 45 ns to 305 ns while the bias starts, so the
+two runs are compared for their mismatch at 290 ns. The DC-point deck runs
+the untrimmed MSB points with the clock stopped after the cycle that moves
+the switches, and takes the model's trim steps and pedestal from each
+cell's current through its outn switch, with all cells on outn, in six
+settled states instead of reading each cell alone in each of them. Its time
+points fell from about 15,800 (tt sample 2, deck of e613ecb) to 8,600 (tt,
+seed 20001, deck of 177bfa0), and the logic deck's by about 7%. The cascode fault now fails headroom_mv
+(cascode Vsd minus vdsat of -148 mV at tt and -342 mV at ff on a patched
+copy) on the headroom bench, instead of unary_rout on the model bench,
+whose nine runs took 12 CPU minutes in the CI run of 1f8d288.
