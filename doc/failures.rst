@@ -785,4 +785,11 @@ points fell from about 15,800 (tt sample 2, deck of e613ecb) to 8,600 (tt,
 seed 20001, deck of 177bfa0), and the logic deck's by about 7%. The cascode fault now fails headroom_mv
 (cascode Vsd minus vdsat of -148 mV at tt and -342 mV at ff on a patched
 copy) on the headroom bench, instead of unary_rout on the model bench,
-whose nine runs took 12 CPU minutes in the CI run of 1f8d288.
+whose nine runs took 12 CPU minutes in the CI run of 1f8d288. The power
+bench, which ran the whole OpenROAD flow again for the logic's netlist, now
+stops its own flow after clock tree synthesis and takes wire loads from the
+placement: the logic power reads 1.2147 mW against 1.2048 mW on the routed
+netlist (+0.8%), and the bench's user time fell from 299 to 122 s at tt.
+The model bench latches its static data in one clock cycle instead of four
+and drops the 0.2 ns step cap of its node deck, with every figure
+unchanged at tt and ss, three samples each.
