@@ -10,10 +10,20 @@ namespace eval schedule {
     # Pins change 4.9 ns before a rising edge, near the falling edge
     variable pin_lead 5.0e-9
 
+    # Bench clock of the whole, settle and startup benches. Two cycles while en
+    # is low reset the logic and set the drivers' latches. The clock then stays
+    # low through the bias start-up, which ends by 300 ns at every corner
+    # (startup bench), because a running clock costs the simulator about nine
+    # times the time points of a still one. It runs again from clock_first,
+    # some 15 cycles before the whole bench reads its first figure and 20
+    # before the settle bench does.
+    variable early_cycles 2
+    variable clock_first 30
+
     # whole bench
     variable en_time 20e-9
     variable precal_codes {0 1023 341 682 0 1023 512 511}
-    variable precal_first 100e-9
+    variable precal_first 310e-9
     # precal_blocking is read from here on, after start-up (186 to 300 ns to
     # 0.1 LSB of one cell over the corners, startup bench)
     variable precal_window 450e-9
@@ -94,6 +104,7 @@ namespace eval schedule {
     variable settle_cycles 6
     variable settle_trim 7
     variable feedthrough_cycles 3
+    variable pace_frequency 1.4e9
 }
 
 # Settle events as {cycle code}: the data moves just after rising edge n and the

@@ -11,6 +11,20 @@ set vdiff [measure::column $table vdiff]
 set vsw [measure::column $table vsw]
 set hold [expr {$schedule::settle_cycles * $schedule::period}]
 
+# The pacing sources must hold every time step to 0.1 ns where figures are read
+set longest 0
+set previous [lindex $times 0]
+foreach t [lrange $times 1 end] {
+    if {$t > [schedule::rise $schedule::settle_first]} {
+        set longest [expr {max($longest, $t - $previous)}]
+    }
+    set previous $t
+}
+if {$longest > 0.1001e-9} {
+    puts stderr "settle: a time step of [format %.4f [expr {$longest * 1e9}]] ns where figures are read, over the 0.1 ns cap"
+    exit 1
+}
+
 # Each step runs from the falling clock edge that latches it to the next one
 set steps {}
 set levels {}

@@ -3,8 +3,6 @@
 .include $ROOT/spice/kadwell_analog.spice
 .include $ROOT/benches/startup_stimulus.spice
 
-.include $ROOT/benches/pins.spice
-
 .include $ROOT/benches/analog_dut.spice
 
 .control

@@ -50,6 +50,27 @@ proc idle_calibration {} {
     return [join $lines "\n"]
 }
 
+# The bench clock: the early cycles, then still until cycle first, and from
+# there on as pins.spice gives it. The pulse source sits in series under the
+# early cycles because a stopped stretch must hold no breakpoints.
+proc bench_clock {{first ""}} {
+    set points [list "0 0"]
+    for {set n 0} {$n < $schedule::early_cycles} {incr n} {
+        set begin [expr {[schedule::rise $n] - $schedule::edge / 2}]
+        set end [expr {$begin + $schedule::period / 2}]
+        lappend points "[at $begin] 0" "[at [expr {$begin + $schedule::edge}]] {vdd}" \
+            "[at $end] {vdd}" "[at [expr {$end + $schedule::edge}]] 0"
+    }
+    if {$first eq ""} {
+        return "vclk clk_source 0 pwl([join $points { }])"
+    }
+    set begin [expr {[schedule::rise $first] - $schedule::edge / 2}]
+    set high [expr {$schedule::period / 2 - $schedule::edge}]
+    return [join [list \
+        "vclk clk_source clk_late pwl([join $points { }])" \
+        "vclk_late clk_late 0 pulse(0 {vdd} [at $begin] [at $schedule::edge] [at $schedule::edge] [at $high] [at $schedule::period])"] "\n"]
+}
+
 # A time in ngspice's nanosecond notation
 proc at {t} {
     return [format %.6gn [expr {$t * 1e9}]]

@@ -5,8 +5,6 @@
 .include $ROOT/spice/kadwell_core.spice
 .include $ROOT/benches/whole_stimulus.spice
 
-.include $ROOT/benches/pins.spice
-
 * Start pin, held high from 600 ns
 vstart start_source 0 pwl(0 0 600n 0 600.2n {vdd})
 rstart start_source start 50
