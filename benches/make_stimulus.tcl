@@ -51,6 +51,35 @@ switch -- [lindex $argv 0] {
             puts [format "vpace%d pace%d 0 sin(0 1 %g %s 0 %d)" $k $k $schedule::pace_frequency [at $begin] [expr {60 * $k}]]
             puts "cpace$k pace$k 0 1p"
         }
+
+        # The carry's glitch and settling time hang on where 0.1 ns steps
+        # fall against the drivers' switching edge, by up to 1 pVs and 0.4 ns
+        # at ss, so we pace the first nanoseconds after each carry's latching
+        # edge finer. Each window holds whole periods and so starts and ends
+        # at zero.
+        set windows {}
+        set previous ""
+        foreach event [schedule::settle_events] {
+            lassign $event n code
+            if {[lsort [list $previous $code]] eq {511 512}} {
+                lappend windows [schedule::fall $n]
+            }
+            set previous $code
+        }
+        set frequency $schedule::carry_pace_frequency
+        set periods [expr {round($schedule::carry_pace_span * $frequency)}]
+        puts "* Carry pacing: [format %g [expr {$schedule::carry_pace_span * 1e9}]] ns from each carry's latching edge"
+        foreach k {0 1 2} {
+            set terms {}
+            foreach edge $windows {
+                set start [expr {$edge + $k / (6.0 * $frequency)}]
+                set stop [expr {$start + $periods / $frequency}]
+                lappend terms [format "((time > %.10g && time < %.10g) ? sin(%.10g * (time - %.10g)) : 0)" \
+                    $start $stop [expr {2 * acos(-1) * $frequency}] $start]
+            }
+            puts "bcarry$k carry$k 0 v = [join $terms { + }]"
+            puts "ccarry$k carry$k 0 1p"
+        }
     }
     startup {
         puts "* Unary cell 0 on outp, every other cell on outn"

@@ -104,7 +104,12 @@ namespace eval schedule {
     variable settle_cycles 6
     variable settle_trim 7
     variable feedthrough_cycles 3
+
+    # Time-step pacing: under 0.1 ns from half a cycle before settle_first,
+    # about 0.02 ns over the first 3 ns after each carry's latching edge
     variable pace_frequency 1.4e9
+    variable carry_pace_frequency 7e9
+    variable carry_pace_span 3e-9
 }
 
 # Settle events as {cycle code}: the data moves just after rising edge n and the
