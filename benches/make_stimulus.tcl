@@ -52,33 +52,36 @@ switch -- [lindex $argv 0] {
             puts "cpace$k pace$k 0 1p"
         }
 
-        # The carry's glitch and settling time hang on where 0.1 ns steps
-        # fall against the drivers' switching edge, by up to 1 pVs and 0.4 ns
-        # at ss, so we pace the first nanoseconds after each carry's latching
-        # edge finer. Each window holds whole periods and so starts and ends
-        # at zero.
+        # The carry's glitch and both settling times hang on where 0.1 ns
+        # steps fall against the drivers' switching edge, by up to 1.1 pVs and
+        # 0.4 ns at ss, and at ff the full-scale overshoot then pokes out of
+        # the 0.5 LSB band. We pace the first nanoseconds after each latching
+        # edge whose settling is read finer. Each window holds whole periods
+        # and so starts and ends at zero.
         set windows {}
         set previous ""
         foreach event [schedule::settle_events] {
             lassign $event n code
-            if {[lsort [list $previous $code]] eq {511 512}} {
-                lappend windows [schedule::fall $n]
+            if {$previous ne "" && abs($code - $previous) == 1023} {
+                lappend windows [list [schedule::fall $n] $schedule::fullscale_pace_span]
+            } elseif {[lsort [list $previous $code]] eq {511 512}} {
+                lappend windows [list [schedule::fall $n] $schedule::carry_pace_span]
             }
             set previous $code
         }
-        set frequency $schedule::carry_pace_frequency
-        set periods [expr {round($schedule::carry_pace_span * $frequency)}]
-        puts "* Carry pacing: [format %g [expr {$schedule::carry_pace_span * 1e9}]] ns from each carry's latching edge"
+        set frequency $schedule::fine_pace_frequency
+        puts "* Fine pacing after each full-scale step's and carry's latching edge"
         foreach k {0 1 2} {
             set terms {}
-            foreach edge $windows {
+            foreach window $windows {
+                lassign $window edge span
                 set start [expr {$edge + $k / (6.0 * $frequency)}]
-                set stop [expr {$start + $periods / $frequency}]
+                set stop [expr {$start + round($span * $frequency) / $frequency}]
                 lappend terms [format "((time > %.10g && time < %.10g) ? sin(%.10g * (time - %.10g)) : 0)" \
                     $start $stop [expr {2 * acos(-1) * $frequency}] $start]
             }
-            puts "bcarry$k carry$k 0 v = [join $terms { + }]"
-            puts "ccarry$k carry$k 0 1p"
+            puts "bfine$k fine$k 0 v = [join $terms { + }]"
+            puts "cfine$k fine$k 0 1p"
         }
     }
     startup {

@@ -106,9 +106,11 @@ namespace eval schedule {
     variable feedthrough_cycles 3
 
     # Time-step pacing: under 0.1 ns from half a cycle before settle_first,
-    # about 0.02 ns over the first 3 ns after each carry's latching edge
+    # and about 0.02 ns from the latching edge of each full-scale step and
+    # carry over the span in which its settling is read
     variable pace_frequency 1.4e9
-    variable carry_pace_frequency 7e9
+    variable fine_pace_frequency 7e9
+    variable fullscale_pace_span 8e-9
     variable carry_pace_span 3e-9
 }
 
