@@ -793,3 +793,25 @@ netlist (+0.8%), and the bench's user time fell from 299 to 122 s at tt.
 The model bench latches its static data in one clock cycle instead of four
 and drops the 0.2 ns step cap of its node deck, with every figure
 unchanged at tt and ss, three samples each.
+
+Settle bench: figures that hung on where the steps fell
+-------------------------------------------------------
+
+The settle deck capped its step at 0.1 ns from time 0, so the 500 ns before
+the first code cost over 4500 time points. The cap now comes from sines on
+dummy capacitors that start at 500.1 ns, with finer sines (about 0.02 ns
+steps) over the 8 ns after each full-scale step's latching edge and the
+3 ns after each carry's, and settle_post.tcl fails if any step over 0.1 ns
+falls where figures are read. PWL corners were no use as a cap, since
+ngspice cuts its step to a tenth at each one. The finer steps showed that
+the 0.1 ns cap had not converged: at ss, -40 C the carry glitch read
+3.773 pVs and mid-scale settling 2.643 ns, against 2.648 pVs and 2.285 ns
+with the fine steps and 2.635 pVs and 2.279 ns with 0.007 ns steps; at ff
+the full-scale overshoot peaks just under the 0.5 LSB band and poked out of
+it numerically, 4.17 ns against 3.52. The settle, whole and startup benches
+also hold the clock still from the second cycle to 305 ns (the startup bench
+to its end) while the bias starts, and the whole bench toggles codes from
+310 ns, 14 cycles before the pre-calibration window. Time points at tt: settle
+11,577 to 8,447, whole 17,163 to 16,095, startup 2,645 to 404, with every
+whole figure unchanged and start-up within 1.1 ns (design runs at tt and ss
+on the branch that made the change).
