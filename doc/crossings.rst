@@ -95,6 +95,20 @@ slowly: 6 ns after the full-scale edge vsw is still 8.6 mV off and moving by
 2.2 mV/ns, against 1.4 mV and 0.24 mV/ns at ss, 125 C, and every on cell's
 cascode drain follows it. The rail's shunt is a compromise between this
 crossing and ss at 125 C (doc/failures.rst, switch rail). This crossing stays
-listed here as a miss until the rail is mended. The cold halves of these
-crossings, the whole and calibration benches and the other blocks' benches
-were not run at the crossings after the rework.
+listed here as a miss until the rail is mended. The whole and calibration
+benches and the other blocks' benches were not run at the crossings after
+the rework.
+
+The settle bench with its paced steps (doc/failures.rst, settle bench) was
+run at both crossings at 51e4273 (``signoff sim signoff/kadwell.toml settle
+--corner NAME``, both temperatures):
+
+==========================  ==============  ================================  =======
+Bench (row)                 Crossing        Figure                            Verdict
+==========================  ==============  ================================  =======
+settle (settle_fullscale)   ff_hot_low_vdd  6.75 ns at -40 C, 11.0 at 125 C   missed
+settle (settle_fullscale)   fs_hot_rhigh    6.90 ns at -40 C, 7.02 at 125 C   met
+settle (settle_midscale)    both            3.88 ns or less                   met
+settle (glitch, stretch)    both            7.12 and 10.96 pVs                over 5
+settle (feedthrough)        both            0.048 LSB or less                 met
+==========================  ==============  ================================  =======

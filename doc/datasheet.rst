@@ -141,15 +141,13 @@ from code 8. en low aborts everything.
 Characteristics
 ---------------
 
-Every figure in the two tables below comes from the CI run of 1f8d288:
+Every figure in the two tables below comes from the CI run of 51e4273:
 ``.ci/run`` on a fresh clone with an empty HOME and the shared lock beside
-it, which ran for 46 minutes on 8 cores (signoff/kadwell.toml 2735 s wall and
-315 CPU minutes, signoff/unit_array.toml 12 s), with SIGNOFF PASS for
-signoff/unit_array.toml and a test line of "144 passed, 0 failed". For
-signoff/kadwell.toml it ended SIGNOFF FAIL only because search_error, marked
-not met below, was not yet on signoff/pending; the row was added after the
-run, with no other change that a bench reads, so the same figures give
-SIGNOFF OPEN. Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and
+it, which ran for 21 minutes on 8 cores (signoff/kadwell.toml 1236 s wall and
+150 CPU minutes, signoff/unit_array.toml 9 s), with SIGNOFF PASS for
+signoff/unit_array.toml, SIGNOFF OPEN for signoff/kadwell.toml (search_error
+and comp_offset_mv, marked not met below, are on signoff/pending) and a test
+line of "144 passed, 0 failed". Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and
 capacitors high) and ff (1.9 V, 125 C, low). Rows with mismatch use fixed
 seeds: five samples on the calibration and comparator benches, three on the
 model bench. A range gives the smallest and largest sample. "Extracted array"
@@ -197,15 +195,15 @@ extraction.
    * - dnl_msb_untrimmed: the same with every trim at code 8 (printed)
      - none
      - 1.01 to 1.67 LSB
-     - 1.22 to 1.92 LSB
+     - 1.21 to 1.92 LSB
      - 0.82 to 1.43 LSB
      - extracted array, calibration
    * - model_agreement: model against transistors, MSB-transition DNL, 5
        samples
      - 0.1 LSB
-     - 0.023 to 0.026 LSB
-     - 0.086 to 0.089 LSB
-     - 0.037 to 0.044 LSB
+     - 0.005 to 0.041 LSB
+     - 0.003 to 0.055 LSB
+     - 0.007 to 0.029 LSB
      - model against extracted array, calibration
    * - search_cycles: one cell's search, first and restart, 5 samples
      - 16 cycles
@@ -227,9 +225,9 @@ extraction.
      - model with the logic, model
    * - glitch: mid-scale carry glitch impulse (stretch)
      - 5 pVs
-     - 2.84 pVs
-     - 3.77 pVs
-     - 1.31 pVs
+     - 1.96 pVs
+     - 2.65 pVs
+     - 1.04 pVs
      - extracted array, settle
    * - sfdr: 2.112 MHz sine at -0.5 dBFS, 8192 points, 3 samples
      - 58 dBc
@@ -239,7 +237,7 @@ extraction.
      - model, parameters from the model bench's block runs
    * - startup: en to unary cell current within 0.1 LSB of final
      - 2000 ns
-     - 191 ns
+     - 190 ns
      - 160 ns
      - 217 ns
      - extracted array, startup
@@ -253,22 +251,22 @@ extraction.
    * - settle_fullscale: full-scale step to 0.5 LSB (ss, 1.7 V)
      - 8 ns
      -
-     - 7.21 ns at -40 C, 7.10 ns at 125 C
+     - 7.26 ns at -40 C, 7.11 ns at 125 C
      -
      - extracted array, settle
    * - settle_midscale: mid-scale carry to 0.5 LSB (ss, 1.7 V)
      - 8 ns
      -
-     - 2.64 ns at -40 C, 3.33 ns at 125 C
+     - 2.29 ns at -40 C, 3.30 ns at 125 C
      -
      - extracted array, settle
    * - power: supply power with that sine (tt, 1.8 V, 27 C)
      - 5 mW
-     - 4.28 mW (3.07 analog, 1.20 logic)
+     - 4.29 mW (3.07 analog, 1.21 logic)
      -
      -
-     - extracted array on transistors, logic by OpenSTA on the routed
-       netlist; power
+     - extracted array on transistors, logic by OpenSTA after clock tree
+       synthesis with placement wire loads; power
    * - logic_bench, logic_reset: testbench failures, unknown outputs after
        reset
      - 0
@@ -332,9 +330,9 @@ The project adds rows of its own, which the same CI run judged:
      - schematic, comparator
    * - feedthrough: output movement with code 0 or 1023 held
      - 0.1 LSB
-     - 0.048 LSB
+     - 0.049 LSB
      - 0.043 LSB
-     - 0.060 LSB
+     - 0.059 LSB
      - extracted array, settle
    * - unary_rout: smallest unary cell output resistance over 0 to 0.65 V,
        3 samples
@@ -355,7 +353,11 @@ The model's agreement compares its MSB-transition DNL, computed from the
 transistor trim codes and each cell's base current, trim bit steps, pedestal
 and output resistance, with the 32 DC points of the same extracted array.
 The calibration bench reads those cell parameters in its own analog deck,
-whose mismatch draw equals that of its calibration deck.
+whose mismatch draw equals that of its calibration deck: each unary cell's
+current alone on outp and alone on cal_a, and its trim steps and pedestal
+from its current through the outn switch in six settled trim states. The
+untrimmed MSB points (dnl_msb_untrimmed) are read with the clock stopped
+after the cycle that moves the switches, the trimmed ones with it running.
 
 Area
 ----
@@ -440,14 +442,15 @@ clock edge, that comp_out settles 6 ns after the clock edge that raises
 comp_fire, and that the outputs reach the drivers 1 ns before the falling
 edge. No bench measures the comparator's decision delay, and the path from
 comp_out to the trim registers has the least setup slack (R33 of
-doc/design_review.rst). The logic draws 1.20 mW with the sine, 0.64 mW of it
-in the clock tree and clock pins.
+doc/design_review.rst). The logic draws 1.21 mW with the sine (OpenSTA after
+clock tree synthesis, with wire loads from the placement, 0.8% above the
+routed netlist's 1.20 mW), about half of it in the clock tree and clock pins.
 
 Plots
 -----
 
 Each plot is made by ``make plots`` from the folders of the CI run of
-1f8d288 (the plot titles name the clone the run used).
+51e4273 (the plot titles name the clone the run used).
 
 DNL at the 15 MSB transitions after trim and with every trim at code 8, at
 each corner and for each of the five samples (calibration bench, extracted
@@ -476,8 +479,7 @@ doc/failures.rst:
   (R36).
 - comp_offset_mv is 0.58 mV in one ff sample against the project's 0.4 mV.
 
-The sign-off runs take 315 CPU minutes against the budget of 180, which
-signoff/pending lists as cpu_budget (R38). Full-scale settling misses at the
-crossing ff, 1.7 V, 125 C, resistors high (11.0 ns, doc/crossings.rst).
+Full-scale settling misses at the crossing ff, 1.7 V, 125 C, resistors high
+(11.0 ns, doc/crossings.rst).
 The noise estimate is over its budget line (R31), and the planted cascode
 fault moves the model's output resistance but not its sfdr (R32).

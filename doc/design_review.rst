@@ -467,14 +467,17 @@ their rows say so.
        145 minutes against CI's 120.
      - high
      - The calibration bench's DC points as operating points did not serve
-       in ngspice (doc/failures.rst, calibration DC points as operating
-       points). The startup bench stops at 600 ns instead of 1500 ns, cell
-       0's trim codes are read with the clock stopped, and .ci/run prints
-       each configuration's CPU time and the run minutes bench by bench. The
-       CI run of 1f8d288 took 315 CPU minutes for signoff/kadwell.toml, of
-       which the 15 calibration runs took about 210 (46 minutes on 8 cores),
-       so the budget of 180 CPU minutes is not met.
-     - .ci/run's time lines; the cpu_budget row of signoff/pending
+       in ngspice, nor did looser tolerances, device bypass or a smooth
+       clock (doc/failures.rst). A clocked cycle costs about nine times a
+       cycle with the clock stopped, so the benches hold the clock still
+       while the bias starts, the DC-point deck reads the untrimmed points
+       and the model's trim steps with the clock stopped, the settle bench
+       caps its step only where figures are read, the power bench stops its
+       flow after clock tree synthesis and the cascode fault is aimed at the
+       headroom bench. The CI run of 51e4273 took 150 CPU minutes for
+       signoff/kadwell.toml (107 of them the 15 calibration runs) and 21
+       minutes on 8 cores, against 315 and 46 for the CI run of 1f8d288.
+     - .ci/run's time lines
    * - R39
      - The README did not open with a table of results.
      - low
@@ -507,7 +510,7 @@ their rows say so.
        CPU minutes before the headroom bench, the noise source and the rail.
      - high
      - See R38. The costed table rested on operating points that did not
-       serve.
+       serve; the CI run of 51e4273 took 150 CPU minutes without them.
      - .ci/run's time lines
    * - R42
      - The calibration deck's noise was to be sized from a make target that

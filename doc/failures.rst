@@ -794,6 +794,14 @@ The model bench latches its static data in one clock cycle instead of four
 and drops the 0.2 ns step cap of its node deck, with every figure
 unchanged at tt and ss, three samples each.
 
+With these and the settle bench's paced steps (below), the fresh-clone CI
+run of 51e4273 took 21 minutes on 8 cores and 150 CPU minutes for
+signoff/kadwell.toml (8,905 s user and 98 s system): by their run folders
+the calibration runs took 107 minutes, whole 15, settle 10, model 6.4 and
+the cascode fault 0.8. Every figure that the changes could move stayed
+within its limit, and model_agreement fell from 0.089 to 0.055 LSB (the
+reading above).
+
 Settle bench: figures that hung on where the steps fell
 -------------------------------------------------------
 

@@ -44,16 +44,16 @@ and a cell's cascode drain does not move with the output or the code.
 | output_sum | at most 1 LSB | 0.5507 LSB (ff) | met | extracted array, whole |
 | precal_blocking | at most 0.5 LSB | 0.0041 LSB (ff) | met | extracted array, whole |
 | dnl_msb | at most 0.5 LSB | 0.3779 LSB (ff sample 1) | met | extracted array, calibration |
-| dnl_msb_untrimmed | printed | 1.919 LSB (ss sample 5) | - | extracted array, calibration |
-| model_agreement | at most 0.1 LSB | 0.0891 LSB (ss sample 3) | met | model against extracted array, calibration |
+| dnl_msb_untrimmed | printed | 1.918 LSB (ss sample 5) | - | extracted array, calibration |
+| model_agreement | at most 0.1 LSB | 0.0546 LSB (ss sample 2) | met | model against extracted array, calibration |
 | search_cycles | at most 16 cycles | 16 cycles (tt sample 1) | met | extracted array, calibration |
 | search_error | at most 1 step | 1.149 steps (tt sample 2) | **not met** | extracted array, calibration |
 | cal_cycles | at most 240 cycles | 240 cycles (tt sample 1) | met | model with the logic, model |
-| settle_fullscale | at most 8 ns | 7.209 ns (ss, 1.7 V, -40 C) | met | extracted array, settle |
-| settle_midscale | at most 8 ns | 3.334 ns (ss, 1.7 V, 125 C) | met | extracted array, settle |
-| glitch | at most 5 pVs, stretch | 3.773 pVs (ss) | met | extracted array, settle |
+| settle_fullscale | at most 8 ns | 7.256 ns (ss, 1.7 V, -40 C) | met | extracted array, settle |
+| settle_midscale | at most 8 ns | 3.295 ns (ss, 1.7 V, 125 C) | met | extracted array, settle |
+| glitch | at most 5 pVs, stretch | 2.648 pVs (ss) | met | extracted array, settle |
 | sfdr | at least 58 dBc | 64.24 dBc (tt sample 1) | met | model, model bench |
-| power | at most 5 mW | 4.278 mW (tt) | met | extracted array, power |
+| power | at most 5 mW | 4.288 mW (tt) | met | extracted array, power |
 | startup | at most 2000 ns | 216.6 ns (ff) | met | extracted array, startup |
 | bias_stability | at least 45 deg | 73.8 deg (tt) | met | schematic, stability |
 | area_unit_array | printed | 17,619 um2 (bounding box) | - | layout, unit_array |
@@ -65,34 +65,32 @@ and a cell's cascode drain does not move with the output or the code.
 | trim_steps | at most 0.25 LSB | 0.0729 LSB (ss) | met | extracted array, trim |
 | headroom_mv | at least 50 mV | 71.3 mV (fs, 1.7 V, 125 C, resistors high) | met | extracted array, headroom |
 | comp_offset_mv | at most 0.4 mV | 0.5837 mV (ff sample 4) | **not met** | schematic, comparator |
-| feedthrough | at most 0.1 LSB | 0.06 LSB (ff) | met | extracted array, settle |
+| feedthrough | at most 0.1 LSB | 0.059 LSB (ff) | met | extracted array, settle |
 | unary_rout | at least 20 Mohm | 65.15 Mohm (ff sample 2) | met | extracted array, model bench block runs |
 | cell_spread | at most 3.75 LSB | 1.415 LSB (ss sample 1) | met | extracted array alone, unit_array configuration |
 
-Every figure comes from the CI run of 1f8d288: `.ci/run` on a fresh clone
-with an empty HOME and the shared lock beside it, 46 minutes on 8 cores
-(signoff/kadwell.toml 2735 s wall and 315 CPU minutes, signoff/unit_array.toml
-12 s), with the test line "144 passed, 0 failed". signoff/unit_array.toml
-ended SIGNOFF PASS. signoff/kadwell.toml ended SIGNOFF FAIL only because
-search_error was not yet on signoff/pending; the row was added after that run
-with nothing else that a bench reads, so its figures stand for SIGNOFF OPEN.
-All four planted faults were caught: the swapped trim bits fail trim_steps,
-the cascode diode with W and L swapped fails unary_rout, the SAR sign fault
-fails the logic bench, and the source wired to a neighbour's s track fails
-LVS in the unit array's configuration. "Extracted array" means that the unit
-array is its extracted layout and every other block its schematic. The
-conversion error, output sum and pre-calibration movement are read once a
-cycle, 0.5 ns before the falling clock edge that moves the drivers; settling
-and glitch area from the full waveform. The whole bench also prints the
-output sum's drift over the ten cycles after cal_done (0.41 to 0.53 LSB) and
-its largest step at a code change (0.09 to 0.22 LSB).
+Every figure comes from the CI run of 51e4273: `.ci/run` on a fresh clone
+with an empty HOME and the shared lock beside it, 21 minutes on 8 cores
+(signoff/kadwell.toml 1236 s wall and 150 CPU minutes, signoff/unit_array.toml
+9 s), with the test line "144 passed, 0 failed". signoff/unit_array.toml
+ended SIGNOFF PASS and signoff/kadwell.toml SIGNOFF OPEN, with only the two
+rows of signoff/pending failing. All four planted faults were caught: the
+swapped trim bits fail trim_steps, the cascode diode with W and L swapped
+fails headroom_mv, the SAR sign fault fails the logic bench, and the source
+wired to a neighbour's s track fails LVS in the unit array's configuration.
+"Extracted array" means that the unit array is its extracted layout and every
+other block its schematic. The conversion error, output sum and
+pre-calibration movement are read once a cycle, 0.5 ns before the falling
+clock edge that moves the drivers; settling and glitch area from the full
+waveform. The whole bench also prints the output sum's drift over the ten
+cycles after cal_done (0.41 to 0.53 LSB) and its largest step at a code
+change (0.09 to 0.22 LSB).
 
 Two rows stay open in signoff/pending with their figures: search_error, which
 counts a one-code miss in nominal 0.5 LSB steps (R36 in
-doc/design_review.rst), and the project's comp_offset_mv. The sign-off runs
-take 315 CPU minutes against a budget of 180, which signoff/pending lists as
-cpu_budget. Full-scale settling misses at the crossing ff, 1.7 V, 125 C,
-resistors high (11.0 ns, doc/crossings.rst). doc/datasheet.rst has every
+doc/design_review.rst), and the project's comp_offset_mv. Full-scale settling
+misses at the crossing ff, 1.7 V, 125 C, resistors high (11.0 ns,
+doc/crossings.rst). doc/datasheet.rst has every
 figure at each corner and its plots.
 
 ## Calibration
