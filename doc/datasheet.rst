@@ -480,6 +480,7 @@ doc/failures.rst:
 - comp_offset_mv is 0.58 mV in one ff sample against the project's 0.4 mV.
 
 Full-scale settling misses at the crossing ff, 1.7 V, 125 C, resistors high
-(11.0 ns, doc/crossings.rst).
+(11.0 ns, doc/crossings.rst), which signoff/pending lists as
+settle_fullscale_crossing.
 The noise estimate is over its budget line (R31), and the planted cascode
 fault moves the model's output resistance but not its sfdr (R32).
