@@ -90,8 +90,9 @@ Two rows stay open in signoff/pending with their figures: search_error, which
 counts a one-code miss in nominal 0.5 LSB steps (R36 in
 doc/design_review.rst), and the project's comp_offset_mv. Full-scale settling
 misses at the crossing ff, 1.7 V, 125 C, resistors high (11.0 ns,
-doc/crossings.rst), which signoff/pending lists as settle_fullscale_crossing. doc/datasheet.rst has every
-figure at each corner and its plots.
+doc/crossings.rst), which signoff/pending lists as
+settle_fullscale_crossing. doc/datasheet.rst has every figure at each corner
+and its plots.
 
 ## Calibration
 
