@@ -213,12 +213,12 @@ namespace eval runs {
     variable idle_end 420e-9
 
     # The clock sets the drivers' latches in the first cycles, then stops
-    # while the bias starts and runs again from cycle 30 (305 ns), 15 cycles
+    # while the bias starts and runs again from cycle 40 (405 ns), five cycles
     # before the start. A cycle with the clock running costs the simulator
     # about nine times one with it stopped. Both runs are compared for their
     # mismatch draw at seed_time, before the clock runs again in either.
     variable clock_first 4
-    variable clock_again 30
+    variable clock_again 40
     variable seed_time 290e-9
 
     # Cycles each DC point is held; its mean is taken over the last 4 ns.

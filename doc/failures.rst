@@ -800,7 +800,15 @@ signoff/kadwell.toml (8,905 s user and 98 s system): by their run folders
 the calibration runs took 107 minutes, whole 15, settle 10, model 6.4 and
 the cascode fault 0.8. Every figure that the changes could move stayed
 within its limit, and model_agreement fell from 0.089 to 0.055 LSB (the
-reading above).
+reading above). The same tree took 175 CPU minutes in the CI run of 95b48b8
+two hours later, every bench about 16% slower on the same eight cores, so
+the margin was thin. With the settled cell readings the trimmed MSB points
+no longer need the running clock: stopped after the cycle that moves the
+switches, they moved no transition by more than 0.003 LSB at ss and ff
+(calibration design runs, five samples each, against the CI run of
+95b48b8), and the DC-point deck's time points fell by another 19%. The
+calibration deck's clock now runs again from 405 ns, five cycles before the
+start, with the same searched codes in those ten runs.
 
 Settle bench: figures that hung on where the steps fell
 -------------------------------------------------------
