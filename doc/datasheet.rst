@@ -356,8 +356,8 @@ The calibration bench reads those cell parameters in its own analog deck,
 whose mismatch draw equals that of its calibration deck: each unary cell's
 current alone on outp and alone on cal_a, and its trim steps and pedestal
 from its current through the outn switch in six settled trim states. The
-untrimmed MSB points (dnl_msb_untrimmed) are read with the clock stopped
-after the cycle that moves the switches, the trimmed ones with it running.
+MSB points are read with the clock stopped after the cycle that moves the
+switches.
 
 Area
 ----
