@@ -141,10 +141,10 @@ from code 8. en low aborts everything.
 Characteristics
 ---------------
 
-Every figure in the two tables below comes from the CI run of 51e4273:
+Every figure in the two tables below comes from the CI run of 35b4d99:
 ``.ci/run`` on a fresh clone with an empty HOME and the shared lock beside
-it, which ran for 21 minutes on 8 cores (signoff/kadwell.toml 1236 s wall and
-150 CPU minutes, signoff/unit_array.toml 9 s), with SIGNOFF PASS for
+it, which ran for 24 minutes on 8 cores (signoff/kadwell.toml 1429 s wall and
+175 CPU minutes, signoff/unit_array.toml 9 s), with SIGNOFF PASS for
 signoff/unit_array.toml, SIGNOFF OPEN for signoff/kadwell.toml (search_error
 and comp_offset_mv, marked not met below, are on signoff/pending) and a test
 line of "144 passed, 0 failed". Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and
@@ -201,8 +201,8 @@ extraction.
    * - model_agreement: model against transistors, MSB-transition DNL, 5
        samples
      - 0.1 LSB
-     - 0.005 to 0.041 LSB
-     - 0.003 to 0.055 LSB
+     - 0.004 to 0.040 LSB
+     - 0.003 to 0.054 LSB
      - 0.007 to 0.029 LSB
      - model against extracted array, calibration
    * - search_cycles: one cell's search, first and restart, 5 samples
@@ -450,7 +450,7 @@ Plots
 -----
 
 Each plot is made by ``make plots`` from the folders of the CI run of
-51e4273 (the plot titles name the clone the run used).
+35b4d99 (the plot titles name the clone the run used).
 
 DNL at the 15 MSB transitions after trim and with every trim at code 8, at
 each corner and for each of the five samples (calibration bench, extracted

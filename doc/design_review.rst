@@ -476,7 +476,9 @@ their rows say so.
        flow after clock tree synthesis and the cascode fault is aimed at the
        headroom bench. The CI run of 51e4273 took 150 CPU minutes for
        signoff/kadwell.toml (107 of them the 15 calibration runs) and 21
-       minutes on 8 cores, against 315 and 46 for the CI run of 1f8d288.
+       minutes on 8 cores, against 315 and 46 for the CI run of 1f8d288; the
+       CI run of 35b4d99 took 175 CPU minutes and 24 minutes on a slower
+       machine, so the margin to 180 is thin.
      - .ci/run's time lines
    * - R39
      - The README did not open with a table of results.
@@ -510,7 +512,8 @@ their rows say so.
        CPU minutes before the headroom bench, the noise source and the rail.
      - high
      - See R38. The costed table rested on operating points that did not
-       serve; the CI run of 51e4273 took 150 CPU minutes without them.
+       serve; the CI runs of 51e4273 and 35b4d99 took 150 and 175 CPU
+       minutes without them.
      - .ci/run's time lines
    * - R42
      - The calibration deck's noise was to be sized from a make target that

@@ -808,7 +808,12 @@ switches, they moved no transition by more than 0.003 LSB at ss and ff
 (calibration design runs, five samples each, against the CI run of
 95b48b8), and the DC-point deck's time points fell by another 19%. The
 calibration deck's clock now runs again from 405 ns, five cycles before the
-start, with the same searched codes in those ten runs.
+start, with the same searched codes in those ten runs. The CI run of 35b4d99
+took 175 CPU minutes all the same: its DC-point decks held 19% fewer time
+points than those of 95b48b8, but its calibration runs took 318 to 358 s on
+their logic decks (tt, ss and ff, sample 1) against 267 to 284 s in the run of
+51e4273 for nearly the same deck, so the machine's speed moves the total by
+more than these cuts.
 
 Settle bench: figures that hung on where the steps fell
 -------------------------------------------------------

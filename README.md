@@ -43,9 +43,9 @@ and a cell's cascode drain does not move with the output or the code.
 | function_corners | at most 1 LSB | 0.1607 LSB (ff) | met | extracted array, whole |
 | output_sum | at most 1 LSB | 0.5507 LSB (ff) | met | extracted array, whole |
 | precal_blocking | at most 0.5 LSB | 0.0041 LSB (ff) | met | extracted array, whole |
-| dnl_msb | at most 0.5 LSB | 0.3779 LSB (ff sample 1) | met | extracted array, calibration |
+| dnl_msb | at most 0.5 LSB | 0.3772 LSB (ff sample 1) | met | extracted array, calibration |
 | dnl_msb_untrimmed | printed | 1.918 LSB (ss sample 5) | - | extracted array, calibration |
-| model_agreement | at most 0.1 LSB | 0.0546 LSB (ss sample 2) | met | model against extracted array, calibration |
+| model_agreement | at most 0.1 LSB | 0.0545 LSB (ss sample 2) | met | model against extracted array, calibration |
 | search_cycles | at most 16 cycles | 16 cycles (tt sample 1) | met | extracted array, calibration |
 | search_error | at most 1 step | 1.149 steps (tt sample 2) | **not met** | extracted array, calibration |
 | cal_cycles | at most 240 cycles | 240 cycles (tt sample 1) | met | model with the logic, model |
@@ -69,10 +69,11 @@ and a cell's cascode drain does not move with the output or the code.
 | unary_rout | at least 20 Mohm | 65.15 Mohm (ff sample 2) | met | extracted array, model bench block runs |
 | cell_spread | at most 3.75 LSB | 1.415 LSB (ss sample 1) | met | extracted array alone, unit_array configuration |
 
-Every figure comes from the CI run of 51e4273: `.ci/run` on a fresh clone
-with an empty HOME and the shared lock beside it, 21 minutes on 8 cores
-(signoff/kadwell.toml 1236 s wall and 150 CPU minutes, signoff/unit_array.toml
-9 s), with the test line "144 passed, 0 failed". signoff/unit_array.toml
+Every figure comes from the CI run of 35b4d99: `.ci/run` on a fresh clone
+with an empty HOME and the shared lock beside it, 24 minutes on 8 cores
+(signoff/kadwell.toml 1429 s wall and 175 CPU minutes, signoff/unit_array.toml
+9 s), with the test line "144 passed, 0 failed". The same benches took 150 CPU
+minutes in the CI run of 51e4273, whose simulations ran about 16% faster. signoff/unit_array.toml
 ended SIGNOFF PASS and signoff/kadwell.toml SIGNOFF OPEN, with only the two
 rows of signoff/pending failing. All four planted faults were caught: the
 swapped trim bits fail trim_steps, the cascode diode with W and L swapped
