@@ -72,10 +72,10 @@ and a cell's cascode drain does not move with the output or the code.
 Every figure comes from the CI run of 35b4d99: `.ci/run` on a fresh clone
 with an empty HOME and the shared lock beside it, 24 minutes on 8 cores
 (signoff/kadwell.toml 1429 s wall and 175 CPU minutes, signoff/unit_array.toml
-9 s), with the test line "144 passed, 0 failed". The same benches took 150 CPU
-minutes in the CI run of 51e4273, whose simulations ran about 16% faster. signoff/unit_array.toml
-ended SIGNOFF PASS and signoff/kadwell.toml SIGNOFF OPEN, with only the two
-rows of signoff/pending failing. All four planted faults were caught: the
+9 s), with the test line "144 passed, 0 failed". The benches of 51e4273 took
+150 CPU minutes in its own CI run, whose simulations ran about 16% faster.
+signoff/unit_array.toml ended SIGNOFF PASS and signoff/kadwell.toml SIGNOFF
+OPEN, with only the two spec rows on signoff/pending failing. All four planted faults were caught: the
 swapped trim bits fail trim_steps, the cascode diode with W and L swapped
 fails headroom_mv, the SAR sign fault fails the logic bench, and the source
 wired to a neighbour's s track fails LVS in the unit array's configuration.
