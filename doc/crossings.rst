@@ -112,3 +112,6 @@ settle (settle_midscale)    both            3.88 ns or less                   me
 settle (glitch, stretch)    both            7.12 and 10.96 pVs                over 5
 settle (feedthrough)        both            0.048 LSB or less                 met
 ==========================  ==============  ================================  =======
+
+signoff/pending lists both misses, settle_fullscale_crossing and
+glitch_crossing, with these figures.
