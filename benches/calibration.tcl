@@ -67,10 +67,7 @@ if {[lindex $codes 0] != [runs::cell_code $trims 0]} {
 # after the one cycle that moves cell 0 to cal_a. The MSB points stop it after
 # the cycle that moves the switches too; against a running clock that moved
 # no transition by more than 0.003 LSB at ss and ff.
-set mid 0
-for {set i 0} {$i < 15} {incr i} {
-    set mid [expr {$mid | (8 << (4 * $i))}]
-}
+set mid [runs::every_cell 8]
 set codes_dc {0}
 for {set k 1} {$k <= 15} {incr k} {
     lappend codes_dc [expr {64 * $k - 1}] [expr {64 * $k}]
@@ -110,31 +107,27 @@ foreach word [list $trims $mid] {
 # vbp and vbc, so each state settles for 30 cycles, with the clock only in the
 # first, which keeps the long settling cheap and free of clock feedthrough.
 set places [dict create]
-set states {{0 0} {1 0} {2 0} {4 0} {8 0} {0 1}}
-foreach state $states {
+set zero [dict create unary 0 binary 0 cal_sel 0 cal_bin 0 trims 0 ped 0 clock 1]
+dict set places outn {0 0} [llength $segments]
+lappend segments [dict replace $zero cycles 30]
+
+# The sense node takes about 40 ns to settle to 5 nA after a cell joins it
+# from empty, so these readings are held three cycles longer
+for {set cell 0} {$cell < 15} {incr cell} {
+    dict set places {0 0} $cell [llength $segments]
+    lappend segments [dict replace $zero cycles [expr {$hold + 3}] unary [expr {1 << $cell}] \
+        cal_sel [expr {1 << (($cell + 7) % 15)}]]
+    dict set places cal [expr {($cell + 7) % 15}] [expr {[llength $segments] - 1}]
+}
+for {set cell 0} {$cell < 6} {incr cell} {
+    dict set places binary $cell [llength $segments]
+    lappend segments [dict replace $zero cycles $hold binary [expr {1 << $cell}]]
+}
+
+foreach state {{1 0} {2 0} {4 0} {8 0} {0 1}} {
     lassign $state code pedestal
-    set word 0
-    for {set i 0} {$i < 15} {incr i} {
-        set word [expr {$word | ($code << (4 * $i))}]
-    }
-    set zero [dict create unary 0 binary 0 cal_sel 0 cal_bin 0 trims $word ped $pedestal clock 1]
     dict set places outn $state [llength $segments]
-    lappend segments [dict replace $zero cycles 30]
-    if {$state ne {0 0}} {
-        continue
-    }
-    # The sense node takes about 40 ns to settle to 5 nA after a cell joins
-    # it from empty, so these readings are held three cycles longer
-    for {set cell 0} {$cell < 15} {incr cell} {
-        dict set places $state $cell [llength $segments]
-        lappend segments [dict replace $zero cycles [expr {$hold + 3}] unary [expr {1 << $cell}] \
-            cal_sel [expr {1 << (($cell + 7) % 15)}]]
-        dict set places cal [expr {($cell + 7) % 15}] [expr {[llength $segments] - 1}]
-    }
-    for {set cell 0} {$cell < 6} {incr cell} {
-        dict set places binary $cell [llength $segments]
-        lappend segments [dict replace $zero cycles $hold binary [expr {1 << $cell}]]
-    }
+    lappend segments [dict replace $zero cycles 30 trims [runs::every_cell $code] ped $pedestal]
 }
 dict set places full [expr {$trimmed_first + $count - 1}]
 dict set places empty $trimmed_first

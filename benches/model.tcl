@@ -96,11 +96,7 @@ set unary_cells {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14}
 set trim_events {}
 foreach event [point_events $points code] {
     lassign $event t code
-    set word 0
-    foreach i $unary_cells {
-        set word [expr {$word | ($code << (4 * $i))}]
-    }
-    lappend trim_events [list $t $word]
+    lappend trim_events [list $t [runs::every_cell $code]]
 }
 
 # Every cell steers to its outp switch, whose drain a bench source holds at

@@ -10,14 +10,8 @@ set vdd $env(SIGNOFF_VDD)
 set samples [expr {int(ceil(8192 / 173.0))}]
 
 # Every trim at the nominal code, pedestals on, comparator off
-set nominal 0
-for {set i 0} {$i < 15} {incr i} {
-    set nominal [expr {$nominal | (7 << (4 * $i))}]
-}
-# The clock runs only over the first cycles of the start-up, which sets every
-# latch, and stops until the warm-up cycles; a stopped cycle costs a tenth of
-# the time points of a clocked one
-set segments [list [dict replace [runs::idle_segment] clock 3]]
+set nominal [runs::every_cell 7]
+set segments [list [runs::idle_segment]]
 set warm [dict create cycles 4 unary 0 binary 0 cal_sel 0 cal_bin 0 trims $nominal ped 1]
 lappend segments $warm
 foreach code [schedule::sine_codes $samples] {

@@ -132,15 +132,7 @@ proc runs::pins {{clock ""} {enable ""}} {
 proc runs::clock_bursts {bursts} {
     set points {"0 0"}
     foreach burst [lsort -integer -index 0 $bursts] {
-        lassign $burst first count
-        for {set k $first} {$k < $first + $count} {incr k} {
-            set begin [expr {[schedule::rise $k] - $schedule::edge / 2}]
-            set end [expr {$begin + $schedule::period / 2}]
-            foreach {t level} [list $begin 0 [expr {$begin + $schedule::edge}] {{vdd}} \
-                    $end {{vdd}} [expr {$end + $schedule::edge}] 0] {
-                lappend points [format "%.6gn %s" [expr {$t * 1e9}] $level]
-            }
-        }
+        lappend points {*}[clock_edges {*}$burst]
     }
     return [runs::pins "vclk clk_source 0 pwl(\n+ [join $points "\n+ "]\n+ )"]
 }
@@ -189,6 +181,15 @@ proc runs::cell_code {trims i} {
     return [expr {($trims >> (4 * $i)) & 15}]
 }
 
+# The 60-bit trim word with the same code in every cell
+proc runs::every_cell {code} {
+    set word 0
+    for {set i 0} {$i < 15} {incr i} {
+        set word [expr {$word | ($code << (4 * $i))}]
+    }
+    return $word
+}
+
 # The 60 trim nodes of a calibration run as one word at time t
 proc runs::trim_word {table t vdd} {
     set word 0
@@ -212,12 +213,10 @@ namespace eval runs {
     variable restart_time [expr {450e-9 + 2460e-9}]
     variable idle_end 420e-9
 
-    # The clock sets the drivers' latches in the first cycles, then stops
-    # while the bias starts and runs again from cycle 40 (405 ns), five cycles
-    # before the start. A cycle with the clock running costs the simulator
-    # about nine times one with it stopped. Both runs are compared for their
-    # mismatch draw at seed_time, before the clock runs again in either.
-    variable clock_first 4
+    # The clock stops after the early cycles of schedule.tcl while the bias
+    # starts and runs again from cycle 40 (405 ns), five cycles before the
+    # start. Both runs are compared for their mismatch draw at seed_time,
+    # before the clock runs again in either.
     variable clock_again 40
     variable seed_time 290e-9
 
@@ -252,10 +251,9 @@ proc runs::calibration {name stop} {
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend codes [static_source code$bit 0]
     }
-    variable clock_first
     variable clock_again
     set last [expr {[schedule::next_rise $stop] + 1}]
-    set clock [runs::clock_bursts [list [list 0 $clock_first] [list $clock_again [expr {$last - $clock_again}]]]]
+    set clock [runs::clock_bursts [list [list 0 $schedule::early_cycles] [list $clock_again [expr {$last - $clock_again}]]]]
     set body [join [list \
         $clock \
         "vstart start_source 0 pwl($start)" \
@@ -352,7 +350,6 @@ proc runs::seed_check {calibration levels} {
 # The idle state before calibration, as a first segment lasting to idle_end
 proc runs::idle_segment {} {
     variable idle_end
-    variable clock_first
     return [dict create cycles [schedule::next_rise $idle_end] unary 0 binary 0 cal_sel 0 cal_bin 0 trims 0 ped 0 \
-        clock $clock_first]
+        clock $schedule::early_cycles]
 }

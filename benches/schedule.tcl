@@ -10,13 +10,13 @@ namespace eval schedule {
     # Pins change 4.9 ns before a rising edge, near the falling edge
     variable pin_lead 5.0e-9
 
-    # Bench clock of the whole, settle and startup benches. Two cycles while en
-    # is low reset the logic and set the drivers' latches. The clock then stays
-    # low through the bias start-up, which ends by 300 ns at every corner
-    # (startup bench), because a running clock costs the simulator about nine
-    # times the time points of a still one. It runs again from clock_first,
-    # some 15 cycles before the whole bench reads its first figure and 20
-    # before the settle bench does.
+    # Bench clock. Two cycles while en is low reset the logic and set the
+    # drivers' latches. The clock then stays low through the bias start-up,
+    # which ends by 300 ns at every corner (startup bench), because a running
+    # clock costs the simulator about nine times the time points of a still
+    # one. The whole and settle benches run it again from clock_first, some
+    # 15 and 20 cycles before they read their first figure; the calibration
+    # bench has its own restart (runs.tcl).
     variable early_cycles 2
     variable clock_first 30
 

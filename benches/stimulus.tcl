@@ -50,17 +50,23 @@ proc idle_calibration {} {
     return [join $lines "\n"]
 }
 
-# The bench clock: the early cycles, then still until cycle first, and from
-# there on as pins.spice gives it. The pulse source sits in series under the
-# early cycles because a stopped stretch must hold no breakpoints.
-proc bench_clock {{first ""}} {
-    set points [list "0 0"]
-    for {set n 0} {$n < $schedule::early_cycles} {incr n} {
-        set begin [expr {[schedule::rise $n] - $schedule::edge / 2}]
+# PWL points of the clock's edges over count cycles from cycle first
+proc clock_edges {first count} {
+    set points {}
+    for {set k $first} {$k < $first + $count} {incr k} {
+        set begin [expr {[schedule::rise $k] - $schedule::edge / 2}]
         set end [expr {$begin + $schedule::period / 2}]
         lappend points "[at $begin] 0" "[at [expr {$begin + $schedule::edge}]] {vdd}" \
             "[at $end] {vdd}" "[at [expr {$end + $schedule::edge}]] 0"
     }
+    return $points
+}
+
+# The bench clock: the early cycles, then still until cycle first, and from
+# there on as pins.spice gives it. The pulse source sits in series under the
+# early cycles because a stopped stretch must hold no breakpoints.
+proc bench_clock {{first ""}} {
+    set points [list "0 0" {*}[clock_edges 0 $schedule::early_cycles]]
     if {$first eq ""} {
         return "vclk clk_source 0 pwl([join $points { }])"
     }
