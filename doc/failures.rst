@@ -732,18 +732,20 @@ of its DC-point deck on the loaded machine (tt, sample 1).
 Calibration bench: the first reading on the sense node
 ------------------------------------------------------
 
-The model's cells showed output resistances of 3 to 17 Mohm at ss from the
-two points outp against cal_a, and cell 7 always the lowest, while the model
-bench's block runs gave over 80 Mohm. Cell 7 is the one that joins cal_a
-first, from an empty sense node, and the sense node then took about 40 ns to
-come within 5 nA (tt sample 20001: 58.475 uA read over 26 to 30 ns after the
-segment start against about 58.513 uA settled). That reading was 0.04 to
-0.06 LSB low, and model_agreement read 0.086 to 0.089 LSB at ss in every
-sample of the CI run of 1f8d288, the worst at transition 8, where cell 7
-turns on. The unary readings are now held three cycles longer (five in
-all, the clock only in the first). In a calibration design run at ss, five
-samples, on the deck of 1ce50ad, the same searches gave output resistances
-of 87 to 147 Mohm and model_agreement 0.003 to 0.055 LSB.
+In ss sample 3 of the CI run of 1f8d288 the model's cells showed output
+resistances of 3 to 17 Mohm from their two points (outp against cal_a), the
+lowest in cell 7 (3 Mohm, and 9 Mohm in tt sample 1), while the model
+bench's block runs gave 65 Mohm or more. Cell 7 is the one that joins cal_a
+first, from an empty sense node, and the sense node had not settled by the
+end of its 30 ns reading: the current into cal_a still rose from 58.447 to
+58.497 uA over its last 4 ns and by another 12 nA in the 4 ns after (tt,
+seed 20001, deck of 177bfa0), about 0.05 LSB. model_agreement read 0.086 to
+0.089 LSB at ss in every sample of that CI run, and in sample 3 the worst
+was at transition 8, where cell 7 turns on. The unary readings are now held
+three cycles longer (five in all, the clock only in the first). In a
+calibration design run at ss, five samples, on the deck of 1ce50ad, the same
+searches gave model_agreement 0.003 to 0.055 LSB, and sample 3's cells 87 to
+147 Mohm.
 
 CI time: where the time points go
 ---------------------------------
@@ -800,9 +802,10 @@ signoff/kadwell.toml (8,905 s user and 98 s system): by their run folders
 the calibration runs took 107 minutes, whole 15, settle 10, model 6.4 and
 the cascode fault 0.8. Every figure that the changes could move stayed
 within its limit, and model_agreement fell from 0.089 to 0.055 LSB (the
-reading above). The same tree took 175 CPU minutes in the CI run of 95b48b8
-two hours later, every bench about 16% slower on the same eight cores, so
-the margin was thin. With the settled cell readings the trimmed MSB points
+reading above). The same benches took 175 CPU minutes in the CI run of
+95b48b8 half an hour later on the same eight cores, its calibration, whole,
+settle and model runs 12 to 35% slower by their run folders, so the margin
+was thin. With the settled cell readings the trimmed MSB points
 no longer need the running clock: stopped after the cycle that moves the
 switches, they moved no transition by more than 0.003 LSB at ss and ff
 (calibration design runs, five samples each, against the CI run of
