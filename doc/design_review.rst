@@ -452,7 +452,9 @@ their rows say so.
      - medium
      - Not built yet. search_error is to become the distance in codes, with
        the shortfall in current printed beside it.
-     - none yet; search_error stays on signoff/pending
+     - no test of the fix yet; the calibration bench shows the case (1.149
+       steps in tt sample 2 of the CI run of 35b4d99), and search_error
+       stays on signoff/pending
    * - R37
      - The calibration bench is noiseless, while the .noise estimate gives
        0.18 LSB at 3 sigma at the comparator input (tt, 125 C). dnl_msb has
@@ -461,7 +463,9 @@ their rows say so.
      - Not built yet. Seeded noise currents into cal_a and cal_b sized from
        the bench's own .noise, and more than one latch decision a bit if
        dnl_msb then misses.
-     - none yet
+     - no test yet; the calibration bench judges dnl_msb on noiseless
+       searches (0.38 LSB worst in the CI run of 35b4d99), and ``make
+       noise`` gives the estimate
    * - R38
      - CI took about 290 CPU minutes; on a 2-core machine that is about
        145 minutes against CI's 120.
@@ -520,7 +524,7 @@ their rows say so.
        signoff never runs.
      - medium
      - Not built yet. The calibration bench is to run its own .noise.
-     - none yet
+     - no test yet; ``make noise`` is the only .noise run, outside CI
    * - R43
      - Operating points with a static clock leave each driver's latch to the
        solver, which may settle it either way.
@@ -535,4 +539,4 @@ their rows say so.
        series between the sense pair and the preamplifier.
      - medium
      - Not built yet. Seeded noise currents from ground into cal_a and cal_b.
-     - none yet
+     - no test yet; no bench injects noise
