@@ -141,10 +141,10 @@ from code 8. en low aborts everything.
 Characteristics
 ---------------
 
-Every figure in the two tables below comes from the CI run of 35b4d99:
+Every figure in the two tables below comes from the CI run of 875aba6:
 ``.ci/run`` on a fresh clone with an empty HOME and the shared lock beside
-it, which ran for 24 minutes on 8 cores (signoff/kadwell.toml 1429 s wall and
-175 CPU minutes, signoff/unit_array.toml 9 s), with SIGNOFF PASS for
+it, which ran for 23 minutes on 8 cores (signoff/kadwell.toml 1345 s wall and
+165 CPU minutes, signoff/unit_array.toml 8 s), with SIGNOFF PASS for
 signoff/unit_array.toml, SIGNOFF OPEN for signoff/kadwell.toml (search_error
 and comp_offset_mv, marked not met below, are on signoff/pending) and a test
 line of "144 passed, 0 failed". Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and
@@ -450,7 +450,7 @@ Plots
 -----
 
 Each plot is made by ``make plots`` from the folders of the CI run of
-35b4d99 (the plot titles name the clone the run used).
+875aba6 (the plot titles name the clone the run used).
 
 DNL at the 15 MSB transitions after trim and with every trim at code 8, at
 each corner and for each of the five samples (calibration bench, extracted

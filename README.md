@@ -69,11 +69,11 @@ and a cell's cascode drain does not move with the output or the code.
 | unary_rout | at least 20 Mohm | 65.15 Mohm (ff sample 2) | met | extracted array, model bench block runs |
 | cell_spread | at most 3.75 LSB | 1.415 LSB (ss sample 1) | met | extracted array alone, unit_array configuration |
 
-Every figure comes from the CI run of 35b4d99: `.ci/run` on a fresh clone
-with an empty HOME and the shared lock beside it, 24 minutes on 8 cores
-(signoff/kadwell.toml 1429 s wall and 175 CPU minutes, signoff/unit_array.toml
-9 s), with the test line "144 passed, 0 failed". The benches of 51e4273 took
-150 CPU minutes in its own CI run, whose simulations ran about 16% faster.
+Every figure comes from the CI run of 875aba6: `.ci/run` on a fresh clone
+with an empty HOME and the shared lock beside it, 23 minutes on 8 cores
+(signoff/kadwell.toml 1345 s wall and 165 CPU minutes, signoff/unit_array.toml
+8 s), with the test line "144 passed, 0 failed". The CI runs of 51e4273 and
+35b4d99 gave the same figures in 150 and 175 CPU minutes on the same 8 cores.
 signoff/unit_array.toml ended SIGNOFF PASS and signoff/kadwell.toml SIGNOFF
 OPEN, with only the two spec rows on signoff/pending failing. All four planted faults were caught: the
 swapped trim bits fail trim_steps, the cascode diode with W and L swapped
