@@ -453,7 +453,7 @@ their rows say so.
      - Not built yet. search_error is to become the distance in codes, with
        the shortfall in current printed beside it.
      - no test of the fix yet; the calibration bench shows the case (1.149
-       steps in tt sample 2 of the CI run of 35b4d99), and search_error
+       steps in tt sample 2 of the CI run of 875aba6), and search_error
        stays on signoff/pending
    * - R37
      - The calibration bench is noiseless, while the .noise estimate gives
@@ -464,7 +464,7 @@ their rows say so.
        the bench's own .noise, and more than one latch decision a bit if
        dnl_msb then misses.
      - no test yet; the calibration bench judges dnl_msb on noiseless
-       searches (0.38 LSB worst in the CI run of 35b4d99), and ``make
+       searches (0.38 LSB worst in the CI run of 875aba6), and ``make
        noise`` gives the estimate
    * - R38
      - CI took about 290 CPU minutes; on a 2-core machine that is about
@@ -481,8 +481,8 @@ their rows say so.
        headroom bench. The CI run of 51e4273 took 150 CPU minutes for
        signoff/kadwell.toml (107 of them the 15 calibration runs) and 21
        minutes on 8 cores, against 315 and 46 for the CI run of 1f8d288; the
-       CI run of 35b4d99 took 175 CPU minutes and 24 minutes on a slower
-       machine, so the margin to 180 is thin.
+       CI runs of 35b4d99 and 875aba6 took 175 and 165 CPU minutes on the
+       same cores, so the margin to 180 is thin.
      - .ci/run's time lines
    * - R39
      - The README did not open with a table of results.
@@ -516,8 +516,8 @@ their rows say so.
        CPU minutes before the headroom bench, the noise source and the rail.
      - high
      - See R38. The costed table rested on operating points that did not
-       serve; the CI runs of 51e4273 and 35b4d99 took 150 and 175 CPU
-       minutes without them.
+       serve; the CI runs of 51e4273, 35b4d99 and 875aba6 took 150, 175 and
+       165 CPU minutes without them.
      - .ci/run's time lines
    * - R42
      - The calibration deck's noise was to be sized from a make target that

@@ -816,7 +816,9 @@ took 175 CPU minutes all the same: its DC-point decks held 19% fewer time
 points than those of 95b48b8, but its calibration runs took 318 to 358 s on
 their logic decks (tt, ss and ff, sample 1) against 267 to 284 s in the run of
 51e4273 for nearly the same deck, so the machine's speed moves the total by
-more than these cuts.
+more than these cuts. The CI run of 875aba6, with the benches' shared clock
+and trim-word procedures and two early clock cycles in the calibration and
+power benches, gave the same figures in 165 CPU minutes.
 
 Settle bench: figures that hung on where the steps fell
 -------------------------------------------------------
