@@ -72,8 +72,9 @@ and a cell's cascode drain does not move with the output or the code.
 Every figure comes from the CI run of 875aba6: `.ci/run` on a fresh clone
 with an empty HOME and the shared lock beside it, 23 minutes on 8 cores
 (signoff/kadwell.toml 1345 s wall and 165 CPU minutes, signoff/unit_array.toml
-8 s), with the test line "144 passed, 0 failed". The CI runs of 51e4273 and
-35b4d99 gave the same figures in 150 and 175 CPU minutes on the same 8 cores.
+8 s), with the test line "144 passed, 0 failed". The CI run of 35b4d99 gave the
+same figures in 175 CPU minutes, and that of 51e4273, before the MSB points
+were read with the clock stopped, took 150 on the same 8 cores.
 signoff/unit_array.toml ended SIGNOFF PASS and signoff/kadwell.toml SIGNOFF
 OPEN, with only the two spec rows on signoff/pending failing. All four planted faults were caught: the
 swapped trim bits fail trim_steps, the cascode diode with W and L swapped
