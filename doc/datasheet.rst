@@ -35,14 +35,16 @@ Pins
    * - en
      - in
      - high powers the bias generator and releases the logic's reset; low
-       resets the logic at once, clears the trims and removes the bias
+       resets the logic at once and clears the trims. The cell currents stop
+       only while no current flows into iref: with the reference still
+       applied, the cells keep conducting and iref rises toward vdd.
    * - start
      - in
      - a rising edge (high now, low at the previous clock edge) starts or
        restarts calibration; holding it high restarts nothing
    * - iref
      - in
-     - 20 uA flowing into the pin, pin voltage 0.5 to 1.0 V
+     - 20 uA flowing into the pin, pin voltage 0.5 to 1.0 V while en is high
    * - outp, outn
      - out
      - pseudo-differential output currents, 0 to 1 mA each into the on-chip
@@ -138,6 +140,11 @@ A start edge during calibration is ignored. A start edge after cal_done
 lowers cal_done, blocks the code and calibrates again, each cell starting
 from code 8. en low aborts everything.
 
+The trims are set for the temperature and supply at which calibration ran and
+do not follow them afterwards. Trims held from one end of the temperature
+range to the other can put the MSB-transition DNL over 0.5 LSB, so give start
+a new edge once the temperature has moved.
+
 Characteristics
 ---------------
 
@@ -186,7 +193,8 @@ extraction.
      - 0.002 LSB
      - 0.004 LSB
      - extracted array, whole
-   * - dnl_msb: DNL at the 15 MSB transitions after trim, 5 samples
+   * - dnl_msb: DNL at the 15 MSB transitions after trim at the same
+       temperature and supply, 5 samples
      - 0.5 LSB
      - 0.21 to 0.33 LSB
      - 0.22 to 0.25 LSB
@@ -328,7 +336,8 @@ The project adds rows of its own, which the same CI run judged:
      - 0.15 to 0.24 mV
      - **0.10 to 0.58 mV, not met**
      - schematic, comparator
-   * - feedthrough: output movement with code 0 or 1023 held
+   * - feedthrough: peak deviation of v(outp) - v(outn) from its settled
+       level with code 0 or 1023 held; one output alone moves more
      - 0.1 LSB
      - 0.049 LSB
      - 0.043 LSB

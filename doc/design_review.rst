@@ -540,3 +540,9 @@ their rows say so.
      - medium
      - Not built yet. Seeded noise currents from ground into cal_a and cal_b.
      - no test yet; no bench injects noise
+   * - R45
+     - en low with 20 uA still into iref leaves the cells conducting; start-up
+       trims held across the temperature range can put dnl_msb over 0.5 LSB.
+     - medium
+     - No circuit change; no row sets either. The datasheet says both.
+     - no project bench

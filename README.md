@@ -84,9 +84,11 @@ wired to a neighbour's s track fails LVS in the unit array's configuration.
 other block its schematic. The conversion error, output sum and
 pre-calibration movement are read once a cycle, 0.5 ns before the falling
 clock edge that moves the drivers; settling and glitch area from the full
-waveform. The whole bench also prints the output sum's drift over the ten
-cycles after cal_done (0.41 to 0.53 LSB) and its largest step at a code
-change (0.09 to 0.22 LSB).
+waveform. Feedthrough is the peak deviation of v(outp) - v(outn) from its
+settled level with code 0 or 1023 held; one output alone moves more. The
+whole bench also prints the output sum's drift over the ten cycles after
+cal_done (0.41 to 0.53 LSB) and its largest step at a code change (0.09 to
+0.22 LSB).
 
 Two rows stay open in signoff/pending with their figures: search_error, which
 counts a one-code miss in nominal 0.5 LSB steps (R36 in
@@ -104,7 +106,9 @@ cycles a bit sets the cell's trim so that it ends on the code whose current
 is the largest that does not exceed the reference. A 0.25 LSB pedestal switched on at the end
 centres the residual. The 15 cells take 240 cycles, after which cal_done rises
 and the code reaches the switches. No code reaches the switches before
-cal_done.
+cal_done. The trims hold for the temperature and supply at which calibration
+ran and do not follow them, so give start a new edge once the temperature has
+moved; dnl_msb is judged with trims found at the same corner.
 
 ## Pins
 
@@ -113,9 +117,9 @@ cal_done.
 | vdd, vss | supply | 1.7 to 1.9 V |
 | clk | in | 100 MHz sample clock |
 | code[9:0] | in | straight binary, sampled on the rising clock edge |
-| en | in | high powers the bias and releases the logic reset, low aborts everything |
+| en | in | high powers the bias and releases the logic reset, low aborts everything; the cells stop conducting only with the reference current off too |
 | start | in | a rising edge starts or restarts calibration |
-| iref | in | 20 uA into the pin, pin voltage 0.5 to 1.0 V |
+| iref | in | 20 uA into the pin, pin voltage 0.5 to 1.0 V while en is high |
 | outp, outn | out | 0 to 1 mA into the on-chip 500 ohm loads |
 | cal_done | out | high once every unary cell is trimmed |
 
