@@ -482,7 +482,9 @@ their rows say so.
        signoff/kadwell.toml (107 of them the 15 calibration runs) and 21
        minutes on 8 cores, against 315 and 46 for the CI run of 1f8d288; the
        CI runs of 35b4d99 and 875aba6 took 175 and 165 CPU minutes on the
-       same cores, so the margin to 180 is thin.
+       same cores, so the margin to 180 is thin. With the same benches the
+       CI run of d1af80d took 305 run minutes on a machine that is slower
+       a core, so this row is open again (ci_cpu_minutes on signoff/pending).
      - .ci/run's time lines
    * - R39
      - The README did not open with a table of results.
